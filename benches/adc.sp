@@ -1,0 +1,95 @@
+alnflash whole ADC: power-up, calibration, ramp and code centres
+
+* This deck runs the macro at transistor level with the logic in d_cosim. VDD ramps up
+* with RECAL low, the power-on reset releases the engine, calibration runs, and then the
+* input steps through a 32-sample half-LSB ramp and the 16 code centres at 200 MS/s.
+
+.include $ROOT/spice/alnflash.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/tile.spice
+.include $ROOT/spice/logic.spice
+
+.param vdd=1.2 vrefp=1.05 vrefn=0.55
+.param tper=5n tedge0=100n tramp=100n
+* first sampling edge of the stimulus, counted in clock periods from tedge0
+.param nstim=720
+.param tstim={tedge0+nstim*tper}
+.param vcal=0.8
+.param trise=100p
+.param tstop={tstim+52*tper}
+
+* supplies, analog and clock tree apart so that each share is seen
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvddclk vddclk 0 pwl(0 0 {tramp} {vdd})
+vvddd vddd 0 pwl(0 0 {tramp} {vdd})
+
+* references through their source resistance
+vvrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vvrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+
+* clock through 50 ohm, starting once the supply is up
+vclk clk_src 0 pulse(0 {vdd} {tedge0-trise/2} {trise} {trise} {tper/2-trise} {tper})
+rclk clk_src clk 50
+
+* recalibrate pin held low
+vrecal recal_src 0 0
+rrecal recal_src recal 50
+
+* input: VIN at vcal during calibration, then a change one nanosecond after each sampling
+* edge, so that sample m is taken at edge nstim+m: 32 ramp steps, then 16 code centres
+.func level(m) {m < 0 ? vcal : (m < 32 ? 0.60625+0.0125*m : 0.6125+0.025*(m-32))}
+.func vstim(u) {level(floor(u)) + (level(floor(u)+1)-level(floor(u)))*min(1, max(0, (u-floor(u))*tper/trise))}
+bvin vin_src 0 v = {vstim((time-tstim+tper-1n)/tper - 1)}
+rvin vin_src vin 50
+
+xadc vin vrefp vrefn clk recal code0 code1 code2 code3 cal_done vdd vddclk vddd 0 0 alnflash
+
+* output pins loaded as by the next stage
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+ccaldone cal_done 0 10f
+
+.save v(code0) v(code1) v(code2) v(code3) v(cal_done) v(vin) v(clk)
+.save v(xadc.cal) v(xadc.s0) v(xadc.xcore.bus)
+.save v(xadc.d0) v(xadc.d1) v(xadc.d2) v(xadc.d3) v(xadc.d4) v(xadc.d5) v(xadc.d6) v(xadc.d7)
+.save v(xadc.d8) v(xadc.d9) v(xadc.d10) v(xadc.d11) v(xadc.d12) v(xadc.d13) v(xadc.d14) v(xadc.d15)
+.save v(xadc.d16) v(xadc.d17) v(xadc.d18) v(xadc.d19) v(xadc.d20) v(xadc.d21) v(xadc.d22) v(xadc.d23)
+.save v(xadc.d24) v(xadc.d25) v(xadc.d26) v(xadc.d27) v(xadc.d28) v(xadc.d29) v(xadc.d30) v(xadc.d31)
+.save v(xadc.d32) v(xadc.d33) v(xadc.d34) v(xadc.d35) v(xadc.d36) v(xadc.d37) v(xadc.d38) v(xadc.d39)
+.save v(xadc.d40) v(xadc.d41) v(xadc.d42) v(xadc.d43) v(xadc.d44) v(xadc.d45) v(xadc.d46) v(xadc.d47)
+.save v(xadc.d48) v(xadc.d49) v(xadc.d50) v(xadc.d51) v(xadc.d52) v(xadc.d53) v(xadc.d54) v(xadc.d55)
+.save v(xadc.d56)
+.save i(vvdd) i(vvddclk) i(vvrefp) i(vvrefn)
+
+.tran 0.25n {tstop}
+
+* analog power over the conversion, with unselected comparators off
+.meas tran ivdd avg i(vvdd) from={tstim-tper} to={tstop}
+.meas tran ivddclk avg i(vvddclk) from={tstim-tper} to={tstop}
+.meas tran ivrefp avg i(vvrefp) from={tstim-tper} to={tstop}
+.meas tran ivrefn avg i(vvrefn) from={tstim-tper} to={tstop}
+.meas tran analog_power_mw param='-1e3*(ivdd*vdd + ivddclk*vdd + ivrefp*vrefp + ivrefn*vrefn)'
+.meas tran clock_tree_mw param='-1e3*ivddclk*vdd'
+.meas tran ladder_mw param='-1e3*(ivrefp*vrefp + ivrefn*vrefn)'
+
+.csparam tper={tper} tedge0={tedge0} nstim={nstim} tstop={tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+echo "clock_period_s = $&tper"
+echo "first_edge_s = $&tedge0"
+echo "stimulus_edge = $&nstim"
+echo "run_end_s = $&tstop"
+linearize
+wrdata adc_wave.txt v(code0) v(code1) v(code2) v(code3) v(cal_done) v(vin) v(xadc.cal) v(xadc.s0) v(xadc.xcore.bus) v(xadc.d0) v(xadc.d1) v(xadc.d2) v(xadc.d3) v(xadc.d4) v(xadc.d5) v(xadc.d6) v(xadc.d7) v(xadc.d8) v(xadc.d9) v(xadc.d10) v(xadc.d11) v(xadc.d12) v(xadc.d13) v(xadc.d14) v(xadc.d15) v(xadc.d16) v(xadc.d17) v(xadc.d18) v(xadc.d19) v(xadc.d20) v(xadc.d21) v(xadc.d22) v(xadc.d23) v(xadc.d24) v(xadc.d25) v(xadc.d26) v(xadc.d27) v(xadc.d28) v(xadc.d29) v(xadc.d30) v(xadc.d31) v(xadc.d32) v(xadc.d33) v(xadc.d34) v(xadc.d35) v(xadc.d36) v(xadc.d37) v(xadc.d38) v(xadc.d39) v(xadc.d40) v(xadc.d41) v(xadc.d42) v(xadc.d43) v(xadc.d44) v(xadc.d45) v(xadc.d46) v(xadc.d47) v(xadc.d48) v(xadc.d49) v(xadc.d50) v(xadc.d51) v(xadc.d52) v(xadc.d53) v(xadc.d54) v(xadc.d55) v(xadc.d56)
+.endc
+.end

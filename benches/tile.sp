@@ -1,0 +1,114 @@
+alnflash comparator tile: clock to output at 10 mV overdrive
+
+* Tile 3 sits on the nominal tap at 0.625 V in the full ladder. The bus is driven from
+* VIN through the input mux and held by the sampling switch, and the three comparators
+* fire on the clock tree's comparator clock. VIN alternates 10 mV above and below the tap
+* each cycle, so every comparator output toggles on every decision.
+
+.include $ROOT/spice/tile.spice
+
+.param vdd=1.2 vrefp=1.05 vrefn=0.55
+.param tper=5n tedge0=20n trise=100p
+.param vtap=0.625 overdrive=10m
+.param tstop={tedge0+9*tper}
+
+vvdd vdd 0 {vdd}
+
+* references through their source resistance
+vvrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vvrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+
+* ladder with tile 3 in its place
+xseg1 vrefn a1 a2 a3 t4 0 ladder_segment
+xseg2 t4 b1 b2 b3 t8 0 ladder_segment
+xtile t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s dac bus cclk en0 en1 en2 d0 d1 d2 vdd 0 tile
+xseg4 t12 c1 c2 c3 t16 0 ladder_segment
+xseg5 t16 e1 e2 e3 t20 0 ladder_segment
+xseg6 t20 f1 f2 f3 t24 0 ladder_segment
+xseg7 t24 g1 g2 g3 t28 0 ladder_segment
+xseg8 t28 h1 h2 h3 t32 0 ladder_segment
+xseg9 t32 i1 i2 i3 t36 0 ladder_segment
+xseg10 t36 j1 j2 j3 t40 0 ladder_segment
+xseg11 t40 k1 k2 k3 t44 0 ladder_segment
+xseg12 t44 l1 l2 l3 t48 0 ladder_segment
+xseg13 t48 m1 m2 m3 t52 0 ladder_segment
+xseg14 t52 n1 n2 n3 t56 0 ladder_segment
+xseg15 t56 o1 o2 o3 t60 0 ladder_segment
+xseg16 t60 p1 p2 p3 t64 0 ladder_segment
+xseg17 t64 r1 r2 r3 t68 0 ladder_segment
+xseg18 t68 u1 u2 u3 t72 0 ladder_segment
+xseg19 t72 w1 w2 w3 t76 0 ladder_segment
+xseg20 t76 y1 y2 y3 vrefp 0 ladder_segment
+
+* select lines parked by kit cells as the logic drives them: quarter gates and tile gate off
+vlow low 0 0
+vhigh high 0 {vdd}
+xselq0 qs0 high vdd 0 sg13g2_inv_1
+xselq1 qs1 high vdd 0 sg13g2_inv_1
+xselq2 qs2 high vdd 0 sg13g2_inv_1
+xselq3 qs3 high vdd 0 sg13g2_inv_1
+xselqb0 qsb0 low vdd 0 sg13g2_inv_1
+xselqb1 qsb1 low vdd 0 sg13g2_inv_1
+xselqb2 qsb2 low vdd 0 sg13g2_inv_1
+xselqb3 qsb3 low vdd 0 sg13g2_inv_1
+xsels s high vdd 0 sg13g2_inv_1
+xselcal cal high vdd 0 sg13g2_inv_1
+
+* enables on, from the logic's output cells
+xen0 en0 low vdd 0 sg13g2_inv_1
+xen1 en1 low vdd 0 sg13g2_inv_1
+xen2 en2 low vdd 0 sg13g2_inv_1
+
+* the rest of the DAC line: 20 more tile gates, estimated
+cdacrest dac 0 100f
+
+* clock through 50 ohm into the clock tree
+vclk clk_src 0 pulse(0 {vdd} {tedge0-trise/2} {trise} {trise} {tper/2-trise} {tper})
+rclk clk_src clk 50
+xclock clk hold holdb cclk lclk vdd 0 clock_tree
+xlclkload lclkout lclk vdd 0 sg13g2_inv_1
+
+* input mux on VIN; the other 54 comparators on the bus and clock are estimated
+xmux vin dac cal hold holdb bus vdd 0 input_mux
+cbusrest bus 0 110f
+ccclkrest cclk 0 160f
+
+* VIN through 50 ohm: above the tap before odd edges, below it before even ones
+vvin vin_src 0 pulse({vtap-overdrive} {vtap+overdrive} {tedge0+1n} {trise} {trise} {tper-trise} {2*tper})
+rvin vin_src vin 50
+
+* capture inputs of the logic
+xcap0 cap0 d0 vdd 0 sg13g2_inv_1
+xcap1 cap1 d1 vdd 0 sg13g2_inv_1
+xcap2 cap2 d2 vdd 0 sg13g2_inv_1
+
+.save v(cclk) v(d0) v(d1) v(d2) v(bus) v(clk)
+.tran 10p {tstop}
+
+* clock to valid output, rising decision (edge 5, input above) and falling (edge 6)
+.meas tran up0 trig v(cclk) val={vdd/2} td={tedge0+5*tper-1n} rise=1 targ v(d0) val={vdd/2} td={tedge0+5*tper-1n} rise=1
+.meas tran up1 trig v(cclk) val={vdd/2} td={tedge0+5*tper-1n} rise=1 targ v(d1) val={vdd/2} td={tedge0+5*tper-1n} rise=1
+.meas tran up2 trig v(cclk) val={vdd/2} td={tedge0+5*tper-1n} rise=1 targ v(d2) val={vdd/2} td={tedge0+5*tper-1n} rise=1
+.meas tran down0 trig v(cclk) val={vdd/2} td={tedge0+6*tper-1n} rise=1 targ v(d0) val={vdd/2} td={tedge0+6*tper-1n} fall=1
+.meas tran down1 trig v(cclk) val={vdd/2} td={tedge0+6*tper-1n} rise=1 targ v(d1) val={vdd/2} td={tedge0+6*tper-1n} fall=1
+.meas tran down2 trig v(cclk) val={vdd/2} td={tedge0+6*tper-1n} rise=1 targ v(d2) val={vdd/2} td={tedge0+6*tper-1n} fall=1
+
+.control
+set num_threads=1
+run
+let up0_ns = 1e9*up0
+let down0_ns = 1e9*down0
+let up1_ns = 1e9*up1
+let down1_ns = 1e9*down1
+let up2_ns = 1e9*up2
+let down2_ns = 1e9*down2
+echo "clk_to_out_ns = $&up0_ns"
+echo "clk_to_out_ns = $&down0_ns"
+echo "clk_to_out_ns = $&up1_ns"
+echo "clk_to_out_ns = $&down1_ns"
+echo "clk_to_out_ns = $&up2_ns"
+echo "clk_to_out_ns = $&down2_ns"
+.endc
+.end
