@@ -13,7 +13,7 @@ alnflash whole ADC: power-up, calibration, ramp and code centres
 .param vdd=1.2 vrefp=1.05 vrefn=0.55
 .param tper=5n tedge0=100n tramp=100n
 * first sampling edge of the stimulus, counted in clock periods from tedge0
-.param nstim=720
+.param nstim=770
 .param tstim={tedge0+nstim*tper}
 .param vcal=0.8
 .param trise=100p
@@ -66,7 +66,7 @@ ccaldone cal_done 0 10f
 .save v(xadc.d56)
 .save i(vvdd) i(vvddclk) i(vvrefp) i(vvrefn)
 
-.tran 0.25n {tstop}
+.tran 0.25n {tstop} 0 1n
 
 * analog power over the conversion, with unselected comparators off
 .meas tran ivdd avg i(vvdd) from={tstim-tper} to={tstop}

@@ -2,15 +2,15 @@ alnflash comparator tile: clock to output at 10 mV overdrive
 
 * Tile 3 sits on the nominal tap at 0.625 V in the full ladder. The bus is driven from
 * VIN through the input mux and held by the sampling switch, and the three comparators
-* fire on the clock tree's comparator clock. VIN alternates 10 mV above and below the tap
-* each cycle, so every comparator output toggles on every decision.
+* fire on the clock tree's comparator clock. The overdrive is taken about the tile's trip
+* point, so every comparator output toggles on every decision.
 
 .include $ROOT/spice/tile.spice
 
 .param vdd=1.2 vrefp=1.05 vrefn=0.55
 .param tper=5n tedge0=20n trise=100p
 .param vtap=0.625 overdrive=10m
-.param tstop={tedge0+9*tper}
+.param tstop={tedge0+26*tper}
 
 vvdd vdd 0 {vdd}
 
@@ -75,8 +75,15 @@ xmux vin dac cal hold holdb bus vdd 0 input_mux
 cbusrest bus 0 110f
 ccclkrest cclk 0 160f
 
-* VIN through 50 ohm: above the tap before odd edges, below it before even ones
-vvin vin_src 0 pulse({vtap-overdrive} {vtap+overdrive} {tedge0+1n} {trise} {trise} {tper-trise} {2*tper})
+* VIN through 50 ohm, changed one nanosecond after each sampling edge
+* The first pass climbs in 2 mV steps, one per cycle, to find where the tile trips once the
+* pedestal of the sampling switch and the kick of the firing comparators are included. The
+* second pass then alternates 10 mV above and below that trip point: above before odd edges,
+* below before even ones.
+.param stair=1 square=0 vcentre={vtap}
+.func ramped(u) {floor(u) + min(1, max(0, (u-floor(u))*tper/trise))}
+bvin vin_src 0 v = vcentre + stair*(2m*ramped((time-tedge0-1n)/tper) - 24m)
++ + square*overdrive*(1 - 2*(floor((time-tedge0-1n)/tper) - 2*floor((time-tedge0-1n)/(2*tper))))
 rvin vin_src vin 50
 
 * capture inputs of the logic
@@ -87,17 +94,51 @@ xcap2 cap2 d2 vdd 0 sg13g2_inv_1
 .save v(cclk) v(d0) v(d1) v(d2) v(bus) v(clk)
 .tran 10p {tstop}
 
-* clock to valid output, rising decision (edge 5, input above) and falling (edge 6)
-.meas tran up0 trig v(cclk) val={vdd/2} td={tedge0+5*tper-1n} rise=1 targ v(d0) val={vdd/2} td={tedge0+5*tper-1n} rise=1
-.meas tran up1 trig v(cclk) val={vdd/2} td={tedge0+5*tper-1n} rise=1 targ v(d1) val={vdd/2} td={tedge0+5*tper-1n} rise=1
-.meas tran up2 trig v(cclk) val={vdd/2} td={tedge0+5*tper-1n} rise=1 targ v(d2) val={vdd/2} td={tedge0+5*tper-1n} rise=1
-.meas tran down0 trig v(cclk) val={vdd/2} td={tedge0+6*tper-1n} rise=1 targ v(d0) val={vdd/2} td={tedge0+6*tper-1n} fall=1
-.meas tran down1 trig v(cclk) val={vdd/2} td={tedge0+6*tper-1n} rise=1 targ v(d1) val={vdd/2} td={tedge0+6*tper-1n} fall=1
-.meas tran down2 trig v(cclk) val={vdd/2} td={tedge0+6*tper-1n} rise=1 targ v(d2) val={vdd/2} td={tedge0+6*tper-1n} fall=1
+.csparam vdd={vdd} tedge0={tedge0} tper={tper} vtap={vtap}
 
 .control
 set num_threads=1
+
+* find the trip: the last cycle before every output reads high
 run
+let half = vdd/2
+let cycle = 2
+let trip = 0
+while cycle < 25
+  let strobe = tedge0 + (cycle+1)*tper - 0.2n
+  meas tran high0 find v(d0) at=$&strobe
+  meas tran high1 find v(d1) at=$&strobe
+  meas tran high2 find v(d2) at=$&strobe
+  if high0 > half & high1 > half & high2 > half
+    let trip = vtap - 24m + 2m*(cycle - 1.5)
+    break
+  end
+  let cycle = cycle + 1
+end
+if trip = 0
+  echo "tile: no trip found within 24 mV of the tap"
+  quit 1
+end
+let pedestal_mv = 1e3*(trip - vtap)
+echo "trip_offset_mv = $&pedestal_mv"
+
+* decide 10 mV above and below the trip
+alterparam stair=0
+alterparam square=1
+alterparam vcentre=$&trip
+reset
+run
+let half = vdd/2
+let before5 = tedge0+5*tper-1n
+let before6 = tedge0+6*tper-1n
+
+* clock to valid output, rising decision (edge 5, input above) and falling (edge 6)
+meas tran up0 trig v(cclk) val=$&half td=$&before5 rise=1 targ v(d0) val=$&half td=$&before5 rise=1
+meas tran up1 trig v(cclk) val=$&half td=$&before5 rise=1 targ v(d1) val=$&half td=$&before5 rise=1
+meas tran up2 trig v(cclk) val=$&half td=$&before5 rise=1 targ v(d2) val=$&half td=$&before5 rise=1
+meas tran down0 trig v(cclk) val=$&half td=$&before6 rise=1 targ v(d0) val=$&half td=$&before6 fall=1
+meas tran down1 trig v(cclk) val=$&half td=$&before6 rise=1 targ v(d1) val=$&half td=$&before6 fall=1
+meas tran down2 trig v(cclk) val=$&half td=$&before6 rise=1 targ v(d2) val=$&half td=$&before6 fall=1
 let up0_ns = 1e9*up0
 let down0_ns = 1e9*down0
 let up1_ns = 1e9*up1

@@ -18,6 +18,7 @@ LSB = 25e-3
 RAMP_SAMPLES = 32
 CENTRE_SAMPLES = 16
 CODE_LATENCY = 3
+FIRING_DELAY = 0.5e-9
 SCHEDULE = ("clock_period_s", "first_edge_s", "stimulus_edge", "run_end_s")
 
 
@@ -128,15 +129,20 @@ def calibration(wave, schedule, vdd, settle):
 
 
 def capture_margin(wave, schedule, vdd, start):
-    """Least time between a decision settling and the next rising clock edge."""
+    """Least time between a decision settling and the rising clock edge that captures it.
+
+    No comparator can fire before its clock, which follows the pin edge by more than
+    FIRING_DELAY, so a crossing less than that after an edge belongs to the previous firing
+    and gives a negative margin.
+    """
     period, edge0 = schedule["clock_period_s"], schedule["first_edge_s"]
     least = None
     for index in range(COMPARATORS):
         for time in crossings(wave, f"xadc.d{index}", vdd / 2):
             if time < start:
                 continue
-            next_edge = edge0 + np.ceil((time - edge0) / period) * period
-            margin = next_edge - time
+            fired = edge0 + np.floor((time - edge0 - FIRING_DELAY) / period) * period
+            margin = fired + period - time
             least = margin if least is None else min(least, margin)
     return least
 

@@ -32,11 +32,12 @@ xclock clk hold holdb cclk lclk vddclk vss clock_tree
 xpor vdd vss por_n por
 
 * quarter-line complements
-* The quarter lines run the length of the array, so each complement gets a x2 driver.
-xqinv0 qsb0 qs0 vdd vss sg13g2_inv_2
-xqinv1 qsb1 qs1 vdd vss sg13g2_inv_2
-xqinv2 qsb2 qs2 vdd vss sg13g2_inv_2
-xqinv3 qsb3 qs3 vdd vss sg13g2_inv_2
+* Each quarter line carries 21 wide tap gates, about 1 pF with its wire, so the complement
+* gets a x8 driver to settle well inside the half cycle before the next hold edge.
+xqinv0 qsb0 qs0 vdd vss sg13g2_inv_8
+xqinv1 qsb1 qs1 vdd vss sg13g2_inv_8
+xqinv2 qsb2 qs2 vdd vss sg13g2_inv_8
+xqinv3 qsb3 qs3 vdd vss sg13g2_inv_8
 
 * estimated wires
 * quarter lines and their complements: 600 um of Metal3 at 0.15 fF/um

@@ -400,10 +400,10 @@ xout_s17 s17 s17_cell vddd vssd sg13g2_inv_1
 xout_s18 s18 s18_cell vddd vssd sg13g2_inv_1
 xout_s19 s19 s19_cell vddd vssd sg13g2_inv_1
 xout_s20 s20 s20_cell vddd vssd sg13g2_inv_1
-xout_q0 q0 q0_cell vddd vssd sg13g2_buf_1
-xout_q1 q1 q1_cell vddd vssd sg13g2_buf_1
-xout_q2 q2 q2_cell vddd vssd sg13g2_buf_1
-xout_q3 q3 q3_cell vddd vssd sg13g2_buf_1
+xout_q0 q0 q0_cell vddd vssd sg13g2_buf_8
+xout_q1 q1 q1_cell vddd vssd sg13g2_buf_8
+xout_q2 q2 q2_cell vddd vssd sg13g2_buf_8
+xout_q3 q3 q3_cell vddd vssd sg13g2_buf_8
 xout_cal cal cal_cell vddd vssd sg13g2_buf_1
 xout_code0 code0 code0_cell vddd vssd sg13g2_inv_1
 xout_code1 code1 code1_cell vddd vssd sg13g2_inv_1

@@ -14,12 +14,6 @@ xcomp0 bus top cclk en0 d0 db0 vdd vss comparator
 xcomp1 bus top cclk en1 d1 db1 vdd vss comparator
 xcomp2 bus top cclk en2 d2 db2 vdd vss comparator
 
-* balance the latch outputs
-* The logic's capture inverter sits on d, so db carries the same kit inverter as a dummy.
-xdummy0 dummy0 db0 vdd vss sg13g2_inv_1
-xdummy1 dummy1 db1 vdd vss sg13g2_inv_1
-xdummy2 dummy2 db2 vdd vss sg13g2_inv_1
-
 * estimated wires
 * tap line to the three inn pins: about 20 um of Metal2 at 0.15 fF/um
 ctapline top vss 3f

@@ -158,6 +158,12 @@ def test_capture_margin_takes_latest_decision(tmp_path, late):
     assert result["capture_margin_ns"] == pytest.approx(5.0 - 3.0, abs=0.15)
 
 
+def test_late_decision_gives_negative_margin(tmp_path):
+    print("a decision settling after its capture edge")
+    result = figures(Bench(late={20: 5.2e-9}).write(tmp_path))
+    assert result["capture_margin_ns"] == pytest.approx(-0.2, abs=0.15)
+
+
 def test_run_too_short_fails(tmp_path):
     print("run ends before the last code")
     folder = Bench().write(tmp_path)
