@@ -34,6 +34,7 @@ pytest: deps
 # run the whole ADC at typical and print its codes
 adc: deps all
 	signoff sim signoff/alnflash.toml adc --corner tt --samples 0 --out $(BUILD)/adc-tt
+	@cat $(BUILD)/adc-tt/spec/adc/*/post.log
 
 # sign off every configuration, then list what is still open
 signoff: all

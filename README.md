@@ -52,7 +52,22 @@ calibration at once.
 Figures are from the schematic (no layout yet). Each names the bench and the command that
 made it. Runs are listed with their CPU time in `doc/runs.rst`.
 
-RESULTS_TABLE
+| Parameter | ss_cold | tt | ff_hot | Unit | Limit | Run |
+|---|---|---|---|---|---|---|
+| Supply | 1.08 | 1.2 | 1.32 | V | 1.08 to 1.32 | corner |
+| Temperature | -40 | 27 | 125 | C | -40 to 125 | corner |
+| Tile clock to output, 10 mV about the trip, worst of six | 1.28 | 0.69 | 0.50 | ns | at most 2.0 | tile bench, `signoff sim ... tile comparator ladder aperture dac por --corner tt,ss_cold,ff_hot` |
+| Power-on reset releases, 100 ns and 1 ms ramps | 1, 1 | 1, 1 | 1, 1 | | exactly 1 | por bench, same command |
+| Power-on reset release on the 1 ms ramp | 0.930 | 0.890 | 0.904 | V | below 1.08 | por bench, same command |
+| Power-on reset static current | 2.97 | 3.57 | 4.28 | uA | | por bench, same command |
+| Comparator decision, 10 mV at 0.625 V | 0.94 | 0.54 | 0.40 | ns | plan: at most 1.5 | comparator bench, same command |
+| Comparator energy a decision, with its clock gate | 41 | 54 | 75 | fJ | plan: at most 60 at tt | comparator bench, same command |
+| Comparator energy a cycle, gated off | 1.6 | 2.0 | 3.1 | fJ | plan: at most 10 at tt | comparator bench, same command |
+| Ladder Thevenin resistance, worst tap | 674 | 623 | 571 | ohm | plan: at most 1000 | ladder bench, same command |
+| Ladder current | 185 | 201 | 219 | uA | | ladder bench, same command |
+| DAC residual at a decision, S = 2, worst step | 104 | 4.2 | 2.2 | mV | plan: at most 0.1 | dac bench, same command |
+| Aperture spread, 0.625 to 0.975 V | 477 | 123 | 12.6 | ps | plan: at most 10 | aperture bench, same command |
+ADC_ROWS
 
 ## Setting up and running
 
