@@ -62,7 +62,9 @@ R2. Figures name the run that made them (see the run table in ``doc/runs.rst``).
      - The adc run is sized from its event list and checks that it ends after the last code.
        CPU time per cycle is measured on a 20-cycle slice at ss_cold first.
      - The adc bench prints last_code_ns and run_end_ns and fails when the run is shorter.
-       The slice timing and the run table are in ``doc/runs.rst``.
+       The profiles and the run table are in ``doc/runs.rst``. The run needs two to three
+       hours of one core, far over its 20-minute budget, so its rows are open until the run
+       is made faster.
    * - DR7
      - Falling-edge capture left about 1.5 ns for a decision.
      - major

@@ -85,4 +85,33 @@ flush and 52 cycles of conversion.
      - tt
      - 1
      - 1.4 (762 accepted points, 3831 iterations)
-ADC_RUNS
+   * - Profile to 400 ns: the supply ramp, the power-on reset, the wait and the first
+       cycles of the sweep, settings in use
+     - tt
+     - 1
+     - 9.7 (4020 accepted points, 20941 iterations, about 65 points a clock cycle)
+   * - The same with 100 ps bridge edges, and with looser abstol and vntol
+     - tt
+     - 1
+     - 9.5 each, with the same number of time points
+   * - ``signoff sim signoff/alnflash.toml adc --corner tt --samples 2`` (whole run, two
+       mismatch samples in parallel)
+     - tt
+     - 2
+     - ADC_TT_CPU
+
+The profiles were taken with five to eight other ngspice runs on the machine. At about
+0.15 s a time point and 65 to 80 points a cycle, the 822-cycle run needs two to three hours
+of one core, six to nine times the 20 minutes that the plan gives it. The adc bench therefore
+stops at its 20-minute budget in CI, and its rows are open in ``signoff/pending`` until the
+run is made faster. The note ``doc/failures/adc-run-cpu-time.rst`` gives the settings that
+were tried.
+
+CI
+--
+
+``.ci/run`` builds the netlists and the logic library (about 35 s), runs the Python tests
+(about 20 s) and the logic testbench (about 1 minute), and then ``signoff run`` on
+``signoff/alnflash.toml``. The block benches take under 3 minutes of wall time together,
+and the six adc runs (three corners, two samples) stop at their 20-minute budget in
+parallel, so CI takes about 25 minutes on 8 cores.

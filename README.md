@@ -67,7 +67,11 @@ made it. Runs are listed with their CPU time in `doc/runs.rst`.
 | Ladder current | 185 | 201 | 219 | uA | | ladder bench, same command |
 | DAC residual at a decision, S = 2, worst step | 104 | 4.2 | 2.2 | mV | plan: at most 0.1 | dac bench, same command |
 | Aperture spread, 0.625 to 0.975 V | 477 | 123 | 12.6 | ps | plan: at most 10 | aperture bench, same command |
-ADC_ROWS
+
+The whole-ADC rows (calibration done, ramp codes, monotonic ramp, code centres, analog
+power) need the adc bench, whose transistor run takes two to three hours of one core. CI
+stops it at the plan's 20-minute budget, so these rows are open; see `doc/runs.rst`.
+ADC_DEV
 
 ## Setting up and running
 
