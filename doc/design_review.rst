@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below is kept with the case that
-showed it, its severity, the fix that was taken into the plan and the test or run that covers
-it now, or the later work that will. A second reading of the plan added the two cases R1 and
-R2. Figures name the run that made them (see the run table in ``doc/runs.rst``).
+The design review of the plan found the faults below before any design work. Each is kept
+with the case that showed it, its severity, the fix that was taken into the plan and the
+test or run that covers it now, or the later work that will. A second reading of the plan
+added the two cases R1 and R2. Figures name the run that made them (see the run table in
+``doc/runs.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +96,8 @@ R2. Figures name the run that made them (see the run table in ``doc/runs.rst``).
        registered on the falling edge of CLK.
      - The logic testbench checks that every control changes only after a falling edge,
        and the d_cosim smoke deck measures each control's lag after the falling pin edge.
-       The adc bench shows every group's flips at their expected steps.
+       The simulation with the routed logic's shortest and longest output delays waits for
+       the logic's flow (pending).
    * - R2
      - With a 1 ms supply ramp the power-on reset must release below 1.08 V, so calibration
        would run and finish near 0.95 V and be kept at 1.2 V.

@@ -11,4 +11,4 @@ channel chains also drew crowbar current through their slow edges.
 
 The rising path now uses two inverters of L = 0.25 um, and the falling path senses cclk with
 two short inverters that drive the hold gates directly. The lag fell to 247 ps at tt and
-178 ps at ff_hot, and the lead to 386 ps and 304 ps.
+178 ps at ff_hot, and the hold lead to 386 ps and 304 ps.
