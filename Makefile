@@ -33,8 +33,8 @@ pytest: deps
 
 # run the whole ADC at typical and print its codes
 adc: deps all
-	signoff sim signoff/alnflash.toml adc --corner tt --samples 0 --out $(BUILD)/adc-tt
-	@cat $(BUILD)/adc-tt/spec/adc/*/post.log
+	signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0 --out $(BUILD)/adc-main
+	@cat $(BUILD)/adc-main/spec/adc_full/*/post.log
 
 # sign off every configuration, then list what is still open
 signoff: all

@@ -12,8 +12,8 @@ gate drive left at the bottom of the ladder, so both devices are in weak inversi
 about 0.55 and 0.65 V. No practical width brings that point to 300 ohm.
 
 The gates are sized for 275 ohm worst case at tt (24 um each). The ss_cold target is missed
-and needs either a boosted or bootstrapped gate drive or a change of the target, which is an
-architecture change.
+and needs a boosted or bootstrapped gate drive, which is an architecture change and goes
+through design review first.
 
 The DAC testbench shows the effect. After the 80 to 0 step with S = 2 the bus is still
 104 mV above VREFN at ss_cold, against 0.35 mV at tt.

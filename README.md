@@ -71,7 +71,6 @@ made it. Runs are listed with their CPU time in `doc/runs.rst`.
 The whole-ADC rows (calibration done, ramp codes, monotonic ramp, code centres, analog
 power) need the adc bench, whose transistor run takes two to three hours of one core. CI
 stops it at the plan's 20-minute budget, so these rows are open; see `doc/runs.rst`.
-ADC_DEV
 
 ## Setting up and running
 
@@ -82,7 +81,7 @@ figure: only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF
 means that what failed is on the list in `signoff/pending`.
 
 Run the whole ADC at typical and print its codes (this builds the netlists and the logic
-library first, and takes about an hour of one core):
+library first; the transistor run takes two to three hours of one core):
 
 ```
 make adc
