@@ -98,8 +98,7 @@ flush and 52 cycles of conversion.
        mismatch samples in parallel)
      - tt
      - 2
-     - not finished after 106 minutes of CPU (the run was still in its sweep by the size of
-       its saved waveforms)
+     - not finished after 106 minutes of CPU
 
 The profiles were taken with five to eight other ngspice runs on the machine. At about
 0.15 s a time point and 65 to 80 points a cycle, the 822-cycle run needs two to three hours
