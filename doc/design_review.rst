@@ -55,8 +55,9 @@ added the two cases R1 and R2. Figures name the run that made them (see the run 
      - major
      - A power-on reset releases the engine once per supply ramp. Unused states restart,
        the selection is 15 indices, and the sum saturates.
-     - The por bench (por_startup row). The adc bench starts from a VDD ramp with RECAL low.
-       The logic testbench starts from random registers.
+     - The por bench (por_startup row). The adc bench starts from a VDD ramp with RECAL low;
+       in its partial run at tt the reset never released inside the whole ADC (open, see the
+       note on it). The logic testbench starts from random registers.
    * - DR6
      - The run was too short for the centre codes, and the CI time did not close.
      - major

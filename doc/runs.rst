@@ -98,7 +98,17 @@ flush and 52 cycles of conversion.
        mismatch samples in parallel)
      - tt
      - 2
-     - not finished after 106 minutes of CPU
+     - unfinished: the bench's 120-minute limit at the time stopped both runs
+
+   * - ``signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0 --at
+       tstop=8.5e-7`` (partial run, 150 cycles)
+     - tt
+     - nominal
+     - about 25; calibration never started, see the note on the power-on reset
+   * - Hand rerun of that deck to 450 ns with the reset and clock nodes saved
+     - tt
+     - nominal
+     - about 11
 
 The profiles were taken with five to eight other ngspice runs on the machine. At about
 0.15 s a time point and 65 to 80 points a cycle, the 822-cycle run needs two to three hours
@@ -114,4 +124,5 @@ CI
 (about 20 s) and the logic testbench (about 1 minute), and then ``signoff run`` on
 ``signoff/alnflash.toml``. The block benches take under 3 minutes of wall time together,
 and the six adc runs (three corners, two samples) stop at their 20-minute budget in
-parallel, so CI takes about 25 minutes on 8 cores.
+parallel, so CI takes about 27 minutes on 8 cores (the run of the final tree in a fresh
+clone took 27 minutes).

@@ -70,7 +70,9 @@ made it. Runs are listed with their CPU time in `doc/runs.rst`.
 
 The whole-ADC rows (calibration done, ramp codes, monotonic ramp, code centres, analog
 power) need the adc bench, whose transistor run takes two to three hours of one core. CI
-stops it at the plan's 20-minute budget, so these rows are open; see `doc/runs.rst`.
+stops it at the plan's 20-minute budget, so these rows are open; see `doc/runs.rst`. In a
+partial run at tt the power-on reset did not release inside the whole ADC, so calibration
+did not start; `doc/failures/adc-por-never-released.rst` describes what was seen.
 
 ## Setting up and running
 
