@@ -1,39 +1,43 @@
 // alnflash calibration engine
 
 module alnflash_engine #(
-    parameter int SETTLE = 2,
+    parameter int STEP_CYCLES = 1,
     parameter int WAIT_CYCLES = 65536
 ) (
     input  logic        clk,
     input  logic        reset_n,
     input  logic        restart,
-    input  logic [56:0] d,
-    output logic [56:0] en,
+    input  logic [44:0] d,
+    output logic [44:0] en,
     output logic [20:0] s,
     output logic [3:0]  q,
     output logic        cal,
-    output logic [56:0] selection,
+    output logic [44:0] selection,
     output logic        converting,
     output logic        cal_done
 );
 
-    localparam int COMPARATORS = 57;
+    localparam int COMPARATORS = 45;
     localparam int THRESHOLDS = 15;
+    localparam int GROUPS = 3;
     localparam int LAST_STEP = 80;
+    localparam int SETTLE_CYCLES = 4;
     localparam int FLUSH_CYCLES = 5;
     localparam int LAST_SLOT = 2 * THRESHOLDS;
+    localparam int BLOCKS = (COMPARATORS + 7) / 8;
     localparam int WAIT_WIDTH = $clog2(WAIT_CYCLES + 2);
-    localparam int PHASE_WIDTH = $clog2(SETTLE + 1);
+    localparam int PHASE_WIDTH = $clog2(STEP_CYCLES + 1);
 
     localparam logic [2:0] WAITING   = 3'd0;
-    localparam logic [2:0] STARTING  = 3'd1;
+    localparam logic [2:0] SETTLING  = 3'd1;
     localparam logic [2:0] SWEEPING  = 3'd2;
     localparam logic [2:0] ASSIGNING = 3'd3;
     localparam logic [2:0] FLUSHING  = 3'd4;
     localparam logic [2:0] DONE      = 3'd5;
 
-    logic [2:0] state;
+    logic [2:0]             state;
     logic [WAIT_WIDTH-1:0]  wait_count;
+    logic [1:0]             settle_count;
     logic [1:0]             group;
     logic [6:0]             step;
     logic [PHASE_WIDTH-1:0] phase;
@@ -51,42 +55,59 @@ module alnflash_engine #(
     logic [THRESHOLDS-1:0]  chosen_valid;
 
     logic fire;
-    assign fire = (state == SWEEPING) && (phase >= PHASE_WIDTH'(SETTLE - 1));
+    assign fire = (state == SWEEPING) && (phase == PHASE_WIDTH'(STEP_CYCLES - 1));
+
+    // Group 3 and a cal_done that disagrees with the state are decoded like the two unused
+    // states, so that no power-up pattern can hold the engine with cal_done low for good.
+    logic unused;
+    assign unused = (state > DONE) || (group == 2'd3) || (cal_done != (state == DONE));
+
+    // A new calibration clears the flips and the selection in its first settle cycle.
+    logic clearing;
+    assign clearing = restart || (state == SETTLING && group == 2'd0);
 
     // sequence the calibration
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state       <= WAITING;
-            wait_count  <= '0;
-            group       <= '0;
-            step        <= '0;
-            phase       <= '0;
-            slot        <= '0;
-            flush_count <= '0;
-            cal_done    <= 1'b0;
-        end else if (restart) begin
-            state       <= STARTING;
-            wait_count  <= '0;
-            group       <= '0;
-            step        <= '0;
-            phase       <= '0;
-            slot        <= '0;
-            flush_count <= '0;
-            cal_done    <= 1'b0;
+            state        <= WAITING;
+            wait_count   <= '0;
+            settle_count <= '0;
+            group        <= '0;
+            step         <= '0;
+            phase        <= '0;
+            slot         <= '0;
+            flush_count  <= '0;
+            cal_done     <= 1'b0;
+        end else if (restart || unused) begin
+            state        <= SETTLING;
+            wait_count   <= '0;
+            settle_count <= '0;
+            group        <= '0;
+            step         <= '0;
+            phase        <= '0;
+            slot         <= '0;
+            flush_count  <= '0;
+            cal_done     <= 1'b0;
         end else begin
             case (state)
                 WAITING: begin
-                    if (wait_count >= WAIT_WIDTH'(WAIT_CYCLES - 1))
-                        state <= STARTING;
-                    else
+                    if (wait_count >= WAIT_WIDTH'(WAIT_CYCLES - 1)) begin
+                        state        <= SETTLING;
+                        settle_count <= '0;
+                        group        <= '0;
+                    end else begin
                         wait_count <= wait_count + 1'b1;
+                    end
                 end
 
-                STARTING: begin
-                    state <= SWEEPING;
-                    group <= '0;
-                    step  <= '0;
-                    phase <= '0;
+                SETTLING: begin
+                    if (settle_count == 2'(SETTLE_CYCLES - 1)) begin
+                        state <= SWEEPING;
+                        step  <= '0;
+                        phase <= '0;
+                    end else begin
+                        settle_count <= settle_count + 1'b1;
+                    end
                 end
 
                 SWEEPING: begin
@@ -95,11 +116,13 @@ module alnflash_engine #(
                     end else begin
                         phase <= '0;
                         if (step >= 7'(LAST_STEP)) begin
-                            step <= '0;
-                            if (group == 2'd3) begin
+                            step         <= '0;
+                            settle_count <= '0;
+                            if (group >= 2'(GROUPS - 1)) begin
                                 state <= ASSIGNING;
                                 slot  <= '0;
                             end else begin
+                                state <= SETTLING;
                                 group <= group + 1'b1;
                             end
                         end else begin
@@ -126,14 +149,7 @@ module alnflash_engine #(
                     end
                 end
 
-                DONE: ;
-
-                // Decode the two unused states to a restart, so that a supply glitch can never
-                // leave the engine stuck without a calibration.
-                default: begin
-                    state    <= STARTING;
-                    cal_done <= 1'b0;
-                end
+                default: ;
             endcase
         end
     end
@@ -151,7 +167,7 @@ module alnflash_engine #(
             tag_group <= '0;
             tag_step  <= '0;
         end else begin
-            tag_fire  <= fire;
+            tag_fire  <= fire && !unused;
             tag_group <= group;
             tag_step  <= step;
         end
@@ -163,13 +179,13 @@ module alnflash_engine #(
             flipped <= '0;
             for (int i = 0; i < COMPARATORS; i++)
                 flip_step[i] <= '0;
-        end else if (restart || state == STARTING) begin
+        end else if (clearing) begin
             flipped <= '0;
             for (int i = 0; i < COMPARATORS; i++)
                 flip_step[i] <= '0;
         end else if (tag_fire) begin
             for (int i = 0; i < COMPARATORS; i++) begin
-                if (2'(i % 4) == tag_group && !flipped[i] && d[i]) begin
+                if (2'(i % GROUPS) == tag_group && !flipped[i] && d[i]) begin
                     flipped[i]   <= 1'b1;
                     flip_step[i] <= tag_step;
                 end
@@ -178,7 +194,8 @@ module alnflash_engine #(
     end
 
     // Slot 0 waits for the last decision of the sweep. Odd slots compute the costs of
-    // threshold k and reduce them to eight candidates, even slots pick the winner.
+    // threshold k and reduce them to one candidate a block of eight, even slots pick the
+    // winner.
     logic [3:0] threshold;
     assign threshold = 4'((slot + 5'd1) >> 1);
 
@@ -204,13 +221,13 @@ module alnflash_engine #(
         end
     end
 
-    // Candidates are compared as {ineligible, cost}, and the right one wins only when it is
+    // Candidates are compared as {ineligible, cost}, and the later one wins only when it is
     // strictly lower, so ties go to the lower index.
-    logic [7:0] block_key [8];
-    logic [5:0] block_index [8];
+    logic [7:0] block_key [BLOCKS];
+    logic [5:0] block_index [BLOCKS];
 
     always_comb begin
-        for (int b = 0; b < 8; b++) begin
+        for (int b = 0; b < BLOCKS; b++) begin
             block_key[b]   = {1'b1, 7'h7f};
             block_index[b] = 6'(8 * b);
             for (int member = 0; member < 8; member++) begin
@@ -223,17 +240,17 @@ module alnflash_engine #(
         end
     end
 
-    logic [7:0] candidate_key [8];
-    logic [5:0] candidate_index [8];
+    logic [7:0] candidate_key [BLOCKS];
+    logic [5:0] candidate_index [BLOCKS];
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            for (int b = 0; b < 8; b++) begin
+            for (int b = 0; b < BLOCKS; b++) begin
                 candidate_key[b]   <= {1'b1, 7'h7f};
                 candidate_index[b] <= '0;
             end
         end else begin
-            for (int b = 0; b < 8; b++) begin
+            for (int b = 0; b < BLOCKS; b++) begin
                 candidate_key[b]   <= block_key[b];
                 candidate_index[b] <= block_index[b];
             end
@@ -246,7 +263,7 @@ module alnflash_engine #(
     always_comb begin
         winner_key   = candidate_key[0];
         winner_index = candidate_index[0];
-        for (int b = 1; b < 8; b++) begin
+        for (int b = 1; b < BLOCKS; b++) begin
             if (candidate_key[b] < winner_key) begin
                 winner_key   = candidate_key[b];
                 winner_index = candidate_index[b];
@@ -264,7 +281,7 @@ module alnflash_engine #(
             chosen_valid <= '0;
             for (int k = 0; k < THRESHOLDS; k++)
                 chosen[k] <= '0;
-        end else if (restart || state == STARTING) begin
+        end else if (clearing) begin
             used         <= '0;
             chosen_valid <= '0;
             for (int k = 0; k < THRESHOLDS; k++)
@@ -279,10 +296,10 @@ module alnflash_engine #(
 
     // Gate the code with the state as well as cal_done, so that code falls to 0 on the same
     // edge as cal_done when an unused state forces a restart.
-    assign converting = cal_done && (state == DONE);
+    assign converting = cal_done && (state == DONE) && !unused;
 
     // decode the stored indices
-    // The enables come from the 15 indices, never from a 57-bit register, so no upset can
+    // The enables come from the 15 indices, never from a 45-bit register, so no upset can
     // turn on more than 15 comparators.
     always_comb begin
         selection = '0;
@@ -293,25 +310,30 @@ module alnflash_engine #(
     end
 
     // decode the analog controls
-    logic [56:0] group_mask;
-    logic [56:0] en_next;
-    logic [20:0] s_next;
-    logic [3:0]  q_next;
-    logic        cal_next;
-    logic [6:0]  tap;
-    logic [4:0]  tile;
+    logic [COMPARATORS-1:0] group_mask;
+    logic [COMPARATORS-1:0] en_next;
+    logic [20:0]            s_next;
+    logic [3:0]             q_next;
+    logic                   cal_next;
+    logic                   dac_next;
+    logic [6:0]             tap;
+    logic [4:0]             tile;
 
     always_comb begin
         for (int i = 0; i < COMPARATORS; i++)
-            group_mask[i] = (2'(i % 4) == group);
+            group_mask[i] = (2'(i % GROUPS) == group);
 
-        case (state)
-            SWEEPING:           en_next = fire ? group_mask : '0;
-            FLUSHING, DONE:     en_next = selection;
-            default:            en_next = '0;
-        endcase
+        // Hold every control off while recal is high or the state is unused.
+        en_next = '0;
+        if (!restart && !unused) begin
+            if (fire)
+                en_next = group_mask;
+            else if (state == FLUSHING || state == DONE)
+                en_next = selection;
+        end
 
-        cal_next = (state == STARTING) || (state == SWEEPING) || (state == ASSIGNING);
+        dac_next = !restart && !unused && (state == SETTLING || state == SWEEPING);
+        cal_next = dac_next || (!restart && !unused && state == ASSIGNING);
 
         // Step 0 is the VREFN tile s[0], whose four inputs are all tied to VREFN, and it
         // takes q[3] as if it were tap 4j with j = 0.
@@ -319,7 +341,7 @@ module alnflash_engine #(
         tile   = 5'((tap + 7'd3) >> 2);
         s_next = '0;
         q_next = '0;
-        if ((state == STARTING || state == SWEEPING) && tile <= 5'd20) begin
+        if (dac_next && tile <= 5'd20) begin
             s_next[tile] = 1'b1;
             q_next[2'(tap + 7'd3 - 7'(4 * tile))] = 1'b1;
         end

@@ -1,14 +1,14 @@
 // alnflash logic top
 
 module alnflash_logic #(
-    parameter int SETTLE = 2,
+    parameter int STEP_CYCLES = 1,
     parameter int WAIT_CYCLES = 65536
 ) (
     input  logic        clk,
     input  logic        por_n,
     input  logic        recal,
-    input  logic [56:0] d,
-    output logic [56:0] en,
+    input  logic [44:0] d,
+    output logic [44:0] en,
     output logic [20:0] s,
     output logic [3:0]  q,
     output logic        cal,
@@ -20,7 +20,7 @@ module alnflash_logic #(
     logic [1:0]  recal_sync;
     logic        reset_n;
     logic        restart;
-    logic [56:0] selection;
+    logic [44:0] selection;
     logic        converting;
 
     // release the power-on reset synchronously
@@ -44,7 +44,7 @@ module alnflash_logic #(
     assign restart = recal_sync[1];
 
     alnflash_engine #(
-        .SETTLE(SETTLE),
+        .STEP_CYCLES(STEP_CYCLES),
         .WAIT_CYCLES(WAIT_CYCLES)
     ) engine (
         .clk(clk),

@@ -8,16 +8,16 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 .PHONY: rtl-test rtl-synth cosim
 
 # run the testbench in three configurations
-# The first covers every case, the second the single-cycle step, the third the full
-# power-up wait of 65536 cycles.
+# The first covers every case, the second the fallback of two cycles a step, the third
+# the full power-up wait of 65536 cycles.
 rtl-test: $(RTL_SOURCES) tests/rtl/alnflash_logic_tb.sv
 	@mkdir -p $(RTL_TEST_DIR)
 	iverilog -g2012 -s alnflash_logic_tb -o $(RTL_TEST_DIR)/main $^
-	iverilog -g2012 -s alnflash_logic_tb -P alnflash_logic_tb.SETTLE=1 -o $(RTL_TEST_DIR)/settle1 $^
+	iverilog -g2012 -s alnflash_logic_tb -P alnflash_logic_tb.STEP_CYCLES=2 -o $(RTL_TEST_DIR)/step2 $^
 	iverilog -g2012 -s alnflash_logic_tb -P alnflash_logic_tb.WAIT_CYCLES=65536 \
 	  -P alnflash_logic_tb.FULL_SUITE=0 -o $(RTL_TEST_DIR)/full_wait $^
 	vvp -n $(RTL_TEST_DIR)/main
-	vvp -n $(RTL_TEST_DIR)/settle1
+	vvp -n $(RTL_TEST_DIR)/step2
 	vvp -n $(RTL_TEST_DIR)/full_wait
 
 # synthesise with Yosys and refuse latches
@@ -36,11 +36,11 @@ $(COSIM_DIR)/alnflash_cosim.so: $(RTL_SOURCES) rtl/alnflash_cosim.sv
 	rm -rf $(COSIM_DIR)/work
 	mkdir -p $(COSIM_DIR)/work
 	cd $(COSIM_DIR)/work && ngspice -b $(VLNGGEN) -- --top-module alnflash_cosim \
-	  -GSETTLE=2 -GWAIT_CYCLES=8 $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	  -GSTEP_CYCLES=1 -GWAIT_CYCLES=8 $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	test -f $(COSIM_DIR)/work/.so || { tail -20 $(COSIM_DIR)/work/vlnggen.log; exit 1; }
-	printf '%s\n' 'VL_DATA(,din_high,29,0)' 'VL_DATA(,din_low,29,0)' > $(COSIM_DIR)/work/inputs.expected
-	printf '%s\n' 'VL_DATA(,dout_3,21,0)' 'VL_DATA(,dout_2,21,0)' 'VL_DATA(,dout_1,21,0)' \
-	  'VL_DATA(,dout_0,21,0)' > $(COSIM_DIR)/work/outputs.expected
+	printf '%s\n' 'VL_DATA(,din_high,23,0)' 'VL_DATA(,din_low,23,0)' > $(COSIM_DIR)/work/inputs.expected
+	printf '%s\n' 'VL_DATA(,dout_3,18,0)' 'VL_DATA(,dout_2,18,0)' 'VL_DATA(,dout_1,18,0)' \
+	  'VL_DATA(,dout_0,18,0)' > $(COSIM_DIR)/work/outputs.expected
 	grep VL_DATA $(COSIM_DIR)/work/_obj_dir/inputs.h | diff - $(COSIM_DIR)/work/inputs.expected
 	grep VL_DATA $(COSIM_DIR)/work/_obj_dir/outputs.h | diff - $(COSIM_DIR)/work/outputs.expected
 	mv $(COSIM_DIR)/work/.so $@

@@ -40,12 +40,12 @@ vd19 d19 0 pwl(0 0 1n 0 1.1n 0)
 vd20 d20 0 pwl(0 0 1n 0 1.1n 0)
 vd21 d21 0 pwl(0 0 1n 0 1.1n 0)
 vd22 d22 0 pwl(0 0 1n 0 1.1n 0)
-vd23 d23 0 pwl(0 0 1n 0 1.1n 0)
-vd24 d24 0 pwl(0 0 1n 0 1.1n 0)
-vd25 d25 0 pwl(0 0 1n 0 1.1n 0)
-vd26 d26 0 pwl(0 0 1n 0 1.1n 0)
-vd27 d27 0 pwl(0 0 1n 0 1.1n 0)
-vd28 d28 0 pwl(0 0 1n 0 1.1n 0)
+vd23 d23 0 pwl(0 0 1n 0 1.1n {vdd})
+vd24 d24 0 pwl(0 0 1n 0 1.1n {vdd})
+vd25 d25 0 pwl(0 0 1n 0 1.1n {vdd})
+vd26 d26 0 pwl(0 0 1n 0 1.1n {vdd})
+vd27 d27 0 pwl(0 0 1n 0 1.1n {vdd})
+vd28 d28 0 pwl(0 0 1n 0 1.1n {vdd})
 vd29 d29 0 pwl(0 0 1n 0 1.1n {vdd})
 vd30 d30 0 pwl(0 0 1n 0 1.1n {vdd})
 vd31 d31 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -62,32 +62,16 @@ vd41 d41 0 pwl(0 0 1n 0 1.1n {vdd})
 vd42 d42 0 pwl(0 0 1n 0 1.1n {vdd})
 vd43 d43 0 pwl(0 0 1n 0 1.1n {vdd})
 vd44 d44 0 pwl(0 0 1n 0 1.1n {vdd})
-vd45 d45 0 pwl(0 0 1n 0 1.1n {vdd})
-vd46 d46 0 pwl(0 0 1n 0 1.1n {vdd})
-vd47 d47 0 pwl(0 0 1n 0 1.1n {vdd})
-vd48 d48 0 pwl(0 0 1n 0 1.1n {vdd})
-vd49 d49 0 pwl(0 0 1n 0 1.1n {vdd})
-vd50 d50 0 pwl(0 0 1n 0 1.1n {vdd})
-vd51 d51 0 pwl(0 0 1n 0 1.1n {vdd})
-vd52 d52 0 pwl(0 0 1n 0 1.1n {vdd})
-vd53 d53 0 pwl(0 0 1n 0 1.1n {vdd})
-vd54 d54 0 pwl(0 0 1n 0 1.1n {vdd})
-vd55 d55 0 pwl(0 0 1n 0 1.1n {vdd})
-vd56 d56 0 pwl(0 0 1n 0 1.1n {vdd})
 
 xlogic clk por_n recal
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
-+ d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
-+ d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35
-+ d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47
-+ d48 d49 d50 d51 d52 d53 d54 d55 d56
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11
-+ en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23
-+ en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35
-+ en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47
-+ en48 en49 en50 en51 en52 en53 en54 en55 en56
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
-+ s12 s13 s14 s15 s16 s17 s18 s19 s20
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
++ d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29
++ d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14
++ en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
++ en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10
++ s11 s12 s13 s14 s15 s16 s17 s18 s19 s20
 + q0 q1 q2 q3 cal code0 code1 code2 code3 cal_done vddd 0 logic
 
 * load every output with an estimated line: about 100 um at 0.15 fF/um
@@ -136,18 +120,6 @@ cload_en41 en41 0 15f
 cload_en42 en42 0 15f
 cload_en43 en43 0 15f
 cload_en44 en44 0 15f
-cload_en45 en45 0 15f
-cload_en46 en46 0 15f
-cload_en47 en47 0 15f
-cload_en48 en48 0 15f
-cload_en49 en49 0 15f
-cload_en50 en50 0 15f
-cload_en51 en51 0 15f
-cload_en52 en52 0 15f
-cload_en53 en53 0 15f
-cload_en54 en54 0 15f
-cload_en55 en55 0 15f
-cload_en56 en56 0 15f
 cload_s0 s0 0 15f
 cload_s1 s1 0 15f
 cload_s2 s2 0 15f
@@ -184,7 +156,7 @@ cload_cal_done cal_done 0 15f
 
 .control
 set num_threads=1
-save vddd clk cal s0 s1 q0 q3 en0 en1 en4 code0 cal_done
+save vddd clk cal s0 s1 q0 q1 q3 en0 en1 en3 code0 cal_done
 tran 100p 150n
 
 * run cost
@@ -202,9 +174,10 @@ let s0_fall = -1
 let s1_rise = -1
 let q3_rise = -1
 let q0_rise = -1
+let q1_rise = -1
 let en0_rise = -1
-let en0_fall = -1
-let en4_rise = -1
+let en3_rise = -1
+let en0_low = -1
 let en1_peak = -1
 let done_peak = -1
 let code_peak = -1
@@ -214,41 +187,50 @@ meas tran s0_fall when v(s0)=$threshold fall=1
 meas tran s1_rise when v(s1)=$threshold rise=1
 meas tran q3_rise when v(q3)=$threshold rise=1
 meas tran q0_rise when v(q0)=$threshold rise=1
+meas tran q1_rise when v(q1)=$threshold rise=1
 meas tran en0_rise when v(en0)=$threshold rise=1
-meas tran en0_fall when v(en0)=$threshold fall=1
-meas tran en4_rise when v(en4)=$threshold rise=1
+meas tran en3_rise when v(en3)=$threshold rise=1
 meas tran en1_peak max v(en1) from=30n to=150n
 meas tran done_peak max v(cal_done) from=30n to=150n
 meas tran code_peak max v(code0) from=30n to=150n
+let en0_held_from = en0_rise + 1n
+if en0_rise > 0
+  meas tran en0_low min v(en0) from=$&en0_held_from to=150n
+end
 
 * Clock falling edges sit at 5 ns + 5 ns x n at the pin, so each control's lag
 * behind the last falling edge must be a small fraction of the half cycle.
 let en0_lag = en0_rise - 5n - 5n * floor((en0_rise - 5n) / 5n)
-let en0_fall_lag = en0_fall - 5n - 5n * floor((en0_fall - 5n) / 5n)
 let s1_lag = s1_rise - 5n - 5n * floor((s1_rise - 5n) / 5n)
+let q1_lag = q1_rise - 5n - 5n * floor((q1_rise - 5n) / 5n)
 let cal_lag = cal_rise - 5n - 5n * floor((cal_rise - 5n) / 5n)
+let settle_ns = (en0_rise - s0_rise) * 1e9
 let cal_rise_ns = cal_rise * 1e9
 echo cal_rise_ns = $&cal_rise_ns
-let s1_rise_ns = s1_rise * 1e9
-echo s1_rise_ns = $&s1_rise_ns
 let en0_rise_ns = en0_rise * 1e9
 echo en0_rise_ns = $&en0_rise_ns
+let s1_rise_ns = s1_rise * 1e9
+echo s1_rise_ns = $&s1_rise_ns
+let q1_rise_ns = q1_rise * 1e9
+echo q1_rise_ns = $&q1_rise_ns
+echo settle_ns = $&settle_ns
 let en0_lag_ns = en0_lag * 1e9
 echo en0_lag_ns = $&en0_lag_ns
-let en0_fall_lag_ns = en0_fall_lag * 1e9
-echo en0_fall_lag_ns = $&en0_fall_lag_ns
 let s1_lag_ns = s1_lag * 1e9
 echo s1_lag_ns = $&s1_lag_ns
+let q1_lag_ns = q1_lag * 1e9
+echo q1_lag_ns = $&q1_lag_ns
 let cal_lag_ns = cal_lag * 1e9
 echo cal_lag_ns = $&cal_lag_ns
+echo en0_low = $&en0_low
 
 * judge the sequence
 let failures = 0
-if cal_rise < 0 | s0_rise < 0 | s0_fall < 0 | s1_rise < 0 | q3_rise < 0 | q0_rise < 0
+if cal_rise < 0 | s0_rise < 0 | s0_fall < 0 | s1_rise < 0 | q3_rise < 0 | q0_rise < 0 | q1_rise < 0
   echo FAIL: a tap select or cal never switched
   let failures = failures + 1
 end
-if en0_rise < 0 | en0_fall < 0 | en4_rise < 0 | en1_peak < 0 | done_peak < 0 | code_peak < 0
+if en0_rise < 0 | en3_rise < 0 | en0_low < 0 | en1_peak < 0 | done_peak < 0 | code_peak < 0
   echo FAIL: an enable never switched or a level was not measured
   let failures = failures + 1
 end
@@ -256,23 +238,27 @@ if s0_rise > cal_rise + 0.1n
   echo FAIL: s0 does not rise with cal
   let failures = failures + 1
 end
-if s1_rise < s0_rise + 10n
-  echo FAIL: s1 rises before step 0 has been held for two cycles
-  let failures = failures + 1
-end
-if abs(s1_rise - s0_fall) > 0.2n
-  echo FAIL: s0 and s1 do not swap together
-  let failures = failures + 1
-end
 if abs(q3_rise - s0_rise) > 0.2n | abs(q0_rise - s1_rise) > 0.2n
   echo FAIL: q3 does not come with step 0 or q0 with step 1
   let failures = failures + 1
 end
-if en0_rise < s0_rise + 4n | abs(en4_rise - en0_rise) > 0.1n
-  echo FAIL: group 0 does not fire in the second cycle of step 0
+if abs(en0_rise - s0_rise - 20n) > 0.2n | abs(en3_rise - en0_rise) > 0.1n
+  echo FAIL: group 0 does not fire after four settle cycles at step 0
   let failures = failures + 1
 end
-if en0_lag > 0.5n | en0_fall_lag > 0.5n | s1_lag > 0.5n | cal_lag > 0.5n
+if abs(s1_rise - en0_rise - 5n) > 0.2n | abs(s1_rise - s0_fall) > 0.2n
+  echo FAIL: step 1 does not follow the first firing by one cycle
+  let failures = failures + 1
+end
+if abs(q1_rise - q0_rise - 5n) > 0.2n
+  echo FAIL: step 2 does not follow step 1 by one cycle
+  let failures = failures + 1
+end
+if en0_low < half
+  echo FAIL: group 0 does not fire in every cycle of its sweep
+  let failures = failures + 1
+end
+if en0_lag > 0.5n | s1_lag > 0.5n | q1_lag > 0.5n | cal_lag > 0.5n
   echo FAIL: a control moves away from a clock falling edge
   let failures = failures + 1
 end
