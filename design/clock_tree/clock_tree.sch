@@ -95,30 +95,6 @@ C {lab_pin.sym} 1020 400 0 0 {name=l54 sig_type=std_logic lab=holdn}
 C {lab_pin.sym} 1060 370 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 400 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {hold driver: the sampling switch PMOS gate, about 60 fF} 980 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 400 0 0 {name=MNRD1 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 370 0 1 {name=l57 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 1320 400 0 0 {name=l58 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1360 430 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1360 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {delay stage: two give the 100 ps lead of hold at ff_hot} 1280 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 600 0 0 {name=MPRD1 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 630 0 1 {name=l61 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 120 600 0 0 {name=l62 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 160 570 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 160 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {delay stage: two give the 100 ps lead of hold at ff_hot} 80 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MNRD2 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 570 0 1 {name=l65 sig_type=std_logic lab=rise}
-C {lab_pin.sym} 420 600 0 0 {name=l66 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 460 630 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {delay stage: two give the 100 ps lead of hold at ff_hot} 380 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 600 0 0 {name=MPRD2 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 630 0 1 {name=l69 sig_type=std_logic lab=rise}
-C {lab_pin.sym} 720 600 0 0 {name=l70 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 760 570 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 760 600 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {delay stage: two give the 100 ps lead of hold at ff_hot} 680 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MNCKA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l73 sig_type=std_logic lab=cclkn}
 C {lab_pin.sym} 1020 600 0 0 {name=l74 sig_type=std_logic lab=ck}
@@ -127,10 +103,10 @@ C {lab_pin.sym} 1060 600 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {cclk rises once hold is up, falls with ck} 980 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 600 0 0 {name=MNCKB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 570 0 1 {name=l77 sig_type=std_logic lab=n_ck}
-C {lab_pin.sym} 1320 600 0 0 {name=l78 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 1320 600 0 0 {name=l78 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1360 630 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1360 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {cclk rises once hold is up, falls with ck} 1280 650 0 0 0.2 0.2 {}
+T {cclk rises once hold is up, the three driver stages give its lead; falls with ck} 1280 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 800 0 0 {name=MPCKA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 830 0 1 {name=l81 sig_type=std_logic lab=cclkn}
 C {lab_pin.sym} 120 800 0 0 {name=l82 sig_type=std_logic lab=ck}
@@ -139,7 +115,7 @@ C {lab_pin.sym} 160 800 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {cclk rises once hold is up, falls with ck} 80 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 800 0 0 {name=MPCKB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 830 0 1 {name=l85 sig_type=std_logic lab=cclkn}
-C {lab_pin.sym} 420 800 0 0 {name=l86 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 420 800 0 0 {name=l86 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 460 770 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 800 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {cclk rises once hold is up, falls with ck} 380 850 0 0 0.2 0.2 {}
@@ -172,13 +148,13 @@ C {lab_pin.sym} 460 970 0 1 {name=l105 sig_type=std_logic lab=cclk}
 C {lab_pin.sym} 420 1000 0 0 {name=l106 sig_type=std_logic lab=cclkq}
 C {lab_pin.sym} 460 1030 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 1000 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {cclk driver: 57 gates and 600 um of spine, about 250 fF} 380 1050 0 0 0.2 0.2 {}
+T {cclk driver: 45 comparator clocks and 600 um of spine, about 280 fF} 380 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 1000 0 0 {name=MPCD2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1030 0 1 {name=l109 sig_type=std_logic lab=cclk}
 C {lab_pin.sym} 720 1000 0 0 {name=l110 sig_type=std_logic lab=cclkq}
 C {lab_pin.sym} 760 970 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 1000 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {cclk driver: 57 gates and 600 um of spine, about 250 fF} 680 1050 0 0 0.2 0.2 {}
+T {cclk driver: 45 comparator clocks and 600 um of spine, about 280 fF} 680 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MNFD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 1 {name=l113 sig_type=std_logic lab=fd1}
 C {lab_pin.sym} 1020 1000 0 0 {name=l114 sig_type=std_logic lab=cclk}

@@ -9,6 +9,7 @@ C {ipin.sym} -200 20 0 0 {name=p2 lab=dac}
 C {ipin.sym} -200 40 0 0 {name=p3 lab=cal}
 C {ipin.sym} -200 60 0 0 {name=p4 lab=hold}
 C {ipin.sym} -200 80 0 0 {name=p5 lab=holdb}
+C {ipin.sym} -200 160 0 0 {name=p9 lab=cclk}
 C {opin.sym} -200 100 0 0 {name=p6 lab=bus}
 C {iopin.sym} -200 120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 140 0 0 {name=p8 lab=vss}
@@ -68,3 +69,7 @@ C {capa.sym} 1340 200 0 0 {name=C2 m=1 value=120f footprint=1206 device="ceramic
 C {lab_pin.sym} 1340 170 0 0 {name=l35 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 1340 230 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {bus wire estimate: 600 um of Metal2 at 0.2 fF/um} 1280 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 200 0 0 {name=C3 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 170 0 0 {name=l90 sig_type=std_logic lab=cclk}
+C {lab_pin.sym} 1640 230 0 0 {name=l91 sig_type=std_logic lab=bus}
+T {11 fF kick compensation: as cclk rises it returns the inversion charge that the 15 firing input pairs draw from the held bus, about 16 mV of common trip shift at tt} 1580 250 0 0 0.2 0.2 {}

@@ -48,10 +48,10 @@ C {sg13g2_pr/rppd.sym} 2240 0 0 0 {name=R4 w=0.5u l=400u model=rppd body=vss spi
 C {lab_pin.sym} 2240 -30 0 0 {name=l23 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 2240 30 0 0 {name=l24 sig_type=std_logic lab=delay}
 T {204 kohm with C1 gives a time constant of about 200 ns} 2180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 140 300 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 300 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 140 270 0 0 {name=l25 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 140 330 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {1 pF delays the release about 150 ns past the trip, so a 100 ns ramp has settled} 80 350 0 0 0.2 0.2 {}
+T {0.25 pF delays the release about 40 ns past the trip; the logic waits 65536 cycles after it} 80 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 300 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 270 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l28 sig_type=std_logic lab=delay}
