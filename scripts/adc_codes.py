@@ -9,21 +9,38 @@ from pathlib import Path
 
 import numpy as np
 
-COMPARATORS = 57
-GROUPS = 4
+COMPARATORS = 45
+GROUPS = 3
 STEPS = 81
 QUARTER_STEP = 6.25e-3
 VREFN = 0.55
-LSB = 25e-3
 RAMP_SAMPLES = 32
 CENTRE_SAMPLES = 16
 CODE_LATENCY = 3
 FIRING_DELAY = 0.5e-9
-SCHEDULE = ("clock_period_s", "first_edge_s", "stimulus_edge", "run_end_s")
+READ_BEFORE_CAPTURE = 0.2e-9
+SCHEDULE = ("clock_period_s", "first_edge_s", "stimulus_edge", "run_end_s", "supply_ramp_s")
+SUPPLIES = ("i(vvdda)", "i(vvddclk)", "i(vvrefp)", "i(vvrefn)")
 
 
 class WaveError(Exception):
     pass
+
+
+def tap_step(index):
+    """DAC step of the nominal tap that comparator index sits on."""
+    return 4 * (index // 3 + 1) + 8
+
+
+def tap_name(step):
+    if step == 0:
+        return "refn"
+    if step == 80:
+        return "refp"
+    tile, quarter = divmod(step, 4)
+    if quarter == 0:
+        return f"xadc.xcore.xarray.t{step}"
+    return f"xadc.xcore.xarray.xtile{tile + 1}.t{quarter}"
 
 
 def read_schedule(log_path):
@@ -39,8 +56,12 @@ def read_schedule(log_path):
     return {name: found[name] for name in SCHEDULE}
 
 
-def read_wave(path):
-    """Read a wrdata file written with one scale and vector names."""
+def read_wave(path, repeats=False):
+    """Read a wrdata file written with one scale and vector names.
+
+    With repeats, a time point that the simulator wrote twice is kept once (the later row),
+    as happens on its own time points at a breakpoint.
+    """
     if not path.is_file():
         raise WaveError(f"no waveform file at {path}")
     lines = path.read_text(errors="replace").split("\n")
@@ -53,7 +74,12 @@ def read_wave(path):
         raise WaveError(f"{path} has a garbled line: {error}") from None
     if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < 2:
         raise WaveError(f"{path} has rows that do not match its header")
-    if np.any(np.diff(rows[:, 0]) <= 0):
+    steps = np.diff(rows[:, 0])
+    if repeats:
+        if np.any(steps < 0):
+            raise WaveError(f"{path} has a time column that goes back")
+        rows = rows[np.append(steps > 0, True)]
+    elif np.any(steps <= 0):
         raise WaveError(f"{path} has a time column that does not rise")
     return {name: rows[:, index] for index, name in enumerate(names)}
 
@@ -72,25 +98,32 @@ def value_at(wave, name, time):
     return float(np.interp(time, times, signal(wave, name)))
 
 
-def rising_edges(wave, name, threshold):
-    """Times at which a signal rises through the threshold, interpolated."""
+def crossings(wave, name, threshold, rising=None):
+    """Times at which a signal crosses the threshold, interpolated (rising, falling or both)."""
     times, values = wave["time"], signal(wave, name)
     above = values > threshold
-    found = []
-    for index in np.nonzero(~above[:-1] & above[1:])[0]:
+    if rising is None:
+        found = np.nonzero(above[:-1] != above[1:])[0]
+    elif rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    result = []
+    for index in found:
         share = (threshold - values[index]) / (values[index + 1] - values[index])
-        found.append(times[index] + share * (times[index + 1] - times[index]))
-    return found
+        result.append(times[index] + share * (times[index + 1] - times[index]))
+    return result
 
 
-def crossings(wave, name, threshold):
+def mean_between(wave, name, start, stop):
+    """Time average of a vector over a window, trapezoidal on the simulator's own points."""
     times, values = wave["time"], signal(wave, name)
-    above = values > threshold
-    found = []
-    for index in np.nonzero(above[:-1] != above[1:])[0]:
-        share = (threshold - values[index]) / (values[index + 1] - values[index])
-        found.append(times[index] + share * (times[index + 1] - times[index]))
-    return found
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise WaveError(f"no {name} over {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    level = np.interp(grid, times, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
 def codes(wave, schedule, vdd, first_sample, count):
@@ -104,28 +137,45 @@ def codes(wave, schedule, vdd, first_sample, count):
     return result
 
 
-def calibration(wave, schedule, vdd, settle):
-    """Flip steps and bus errors of the sweep, aligned on the rising edges of the tile-0 select."""
-    period, edge0 = schedule["clock_period_s"], schedule["first_edge_s"]
-    starts = rising_edges(wave, "xadc.s0", vdd / 2)
-    if len(starts) < GROUPS:
-        raise WaveError(f"the sweep selected step 0 only {len(starts)} times, not once for each of {GROUPS} groups")
+def firings(wave, vdd, group):
+    """Clock-pin edges at which the given group fires: rising edges while its first enable is high."""
+    edges = crossings(wave, "clk", vdd / 2, rising=True)
+    fired = [edge for edge in edges if value_at(wave, f"xadc.en{group}", edge) > vdd / 2]
+    if len(fired) < STEPS:
+        raise WaveError(f"group {group} fired {len(fired)} times, not {STEPS}")
+    # the first run of consecutive firings is the sweep; conversion may enable the comparator later
+    period = np.median(np.diff(edges))
+    run = [fired[0]]
+    for edge in fired[1:]:
+        if edge - run[-1] > 1.5 * period:
+            break
+        run.append(edge)
+    if len(run) != STEPS:
+        raise WaveError(f"group {group} fired {len(run)} times in a row in the sweep, not {STEPS}")
+    return run, period
 
-    # snap each group start onto the falling edge that launched it
-    launches = [edge0 + (round((start - edge0 - period / 2) / period) + 0.5) * period for start in starts[:GROUPS]]
 
-    flips, bus_errors = [None] * COMPARATORS, []
-    for group, launch in enumerate(launches):
-        worst = 0.0
-        for step in range(STEPS):
-            fire = launch + (settle - 0.5) * period + step * settle * period
-            ideal = VREFN + step * QUARTER_STEP
-            worst = max(worst, abs(value_at(wave, "xadc.xcore.bus", fire) - ideal))
+def calibration(wave, vdd):
+    """Flip steps and bus errors of the sweep."""
+    flips = [None] * COMPARATORS
+    figures = {}
+    for group in range(GROUPS):
+        fires, period = firings(wave, vdd, group)
+        worst_tap, worst_ideal = 0.0, 0.0
+        for step, fire in enumerate(fires):
+            bus = value_at(wave, "xadc.xcore.bus", fire)
+            worst_tap = max(worst_tap, abs(bus - value_at(wave, tap_name(step), fire)))
+            worst_ideal = max(worst_ideal, abs(bus - (VREFN + step * QUARTER_STEP)))
             for index in range(group, COMPARATORS, GROUPS):
-                if flips[index] is None and value_at(wave, f"xadc.d{index}", fire + period - 0.25e-9) > vdd / 2:
+                read = fire + period - READ_BEFORE_CAPTURE
+                if flips[index] is None and value_at(wave, f"xadc.d{index}", read) > vdd / 2:
                     flips[index] = step
-        bus_errors.append(worst * 1e3)
-    return flips, bus_errors
+        figures[f"bus_error_g{group}_mv"] = worst_tap * 1e3
+        figures[f"bus_ideal_error_g{group}_mv"] = worst_ideal * 1e3
+        figures[f"sweep_g{group}_start_ns"] = fires[0] * 1e9
+        figures[f"sweep_g{group}_end_ns"] = fires[-1] * 1e9
+    figures["bus_error_mv"] = max(figures[f"bus_error_g{group}_mv"] for group in range(GROUPS))
+    return flips, figures
 
 
 def capture_margin(wave, schedule, vdd, start):
@@ -147,7 +197,7 @@ def capture_margin(wave, schedule, vdd, start):
     return least
 
 
-def analyse(wave, schedule, vdd, settle=2):
+def analyse(wave, supply, schedule, vdd):
     figures = {}
     period, edge0 = schedule["clock_period_s"], schedule["first_edge_s"]
     first_sample_edge = edge0 + schedule["stimulus_edge"] * period
@@ -159,8 +209,13 @@ def analyse(wave, schedule, vdd, settle=2):
     if last_strobe > wave["time"][-1]:
         raise WaveError(f"the run ends at {wave['time'][-1] * 1e9:.1f} ns, before the last code at {last_strobe * 1e9:.1f} ns")
 
+    # power-on reset
+    releases = crossings(wave, "xadc.por_n", vdd / 2, rising=True)
+    if releases:
+        figures["por_release_ns"] = releases[0] * 1e9
+
     # calibration done before the first sample, and held
-    done_times = rising_edges(wave, "cal_done", vdd / 2)
+    done_times = crossings(wave, "cal_done", vdd / 2, rising=True)
     held = all(value_at(wave, "cal_done", time) > vdd / 2 for time in np.arange(first_sample_edge, last_strobe, period))
     figures["cal_done"] = int(bool(done_times) and done_times[0] < first_sample_edge and held)
     if done_times:
@@ -174,21 +229,28 @@ def analyse(wave, schedule, vdd, settle=2):
     figures["centre_hits"] = sum(code == expected for expected, code in enumerate(centres))
 
     # sweep: flip steps, trip spread and bus error at each group's hold edges
-    flips, bus_errors = calibration(wave, schedule, vdd, settle)
+    flips, sweep = calibration(wave, vdd)
+    figures.update(sweep)
     valid = [(index, step) for index, step in enumerate(flips) if step not in (None, 0)]
     figures["invalid_comparators"] = COMPARATORS - len(valid)
     if valid:
-        offsets = [VREFN + (step - 0.5) * QUARTER_STEP - (VREFN + (index // 3 + 1) * LSB) for index, step in valid]
+        offsets = [(step - 0.5 - tap_step(index)) * QUARTER_STEP for index, step in valid]
         figures["mean_flip_step"] = float(np.mean([step for _, step in valid]))
+        figures["trip_mean_mv"] = float(np.mean(offsets)) * 1e3
         figures["trip_sigma_mv"] = float(np.std(offsets)) * 1e3
-    for group, error in enumerate(bus_errors):
-        figures[f"bus_error_g{group}_mv"] = error
+
+    # analog supply current before calibration and in the sweep
+    sweep_start = sweep["sweep_g0_start_ns"] * 1e-9
+    wait_start = schedule["supply_ramp_s"] + 10e-9
+    figures["idd_wait_ua"] = -1e6 * mean_between(supply, "i(vvdda)", wait_start, sweep_start - period)
+    figures["idd_sweep_ua"] = -1e6 * mean_between(supply, "i(vvdda)", sweep_start, sweep["sweep_g2_end_ns"] * 1e-9 + period)
 
     # decision settling against the capture edge
-    margin = capture_margin(wave, schedule, vdd, edge0)
+    margin = capture_margin(wave, schedule, vdd, sweep_start)
     if margin is not None:
         figures["capture_margin_ns"] = margin * 1e9
 
+    figures["flip_steps"] = " ".join("-" if step is None else str(step) for step in flips)
     figures["ramp_sequence"] = " ".join(map(str, ramp))
     figures["centre_sequence"] = " ".join(map(str, centres))
     return figures
@@ -198,7 +260,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder of the adc bench")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--settle", type=int, default=2, help="cycles per sweep step")
     args = parser.parse_args(argv)
     if not args.vdd > 0:
         print("adc_codes: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
@@ -206,7 +267,12 @@ def main(argv=None):
     folder = Path(args.dir)
     try:
         print(f"adc_codes: reading {folder}", file=sys.stderr)
-        figures = analyse(read_wave(folder / "adc_wave.txt"), read_schedule(folder / "run.log"), args.vdd, args.settle)
+        wave = read_wave(folder / "adc_wave.txt")
+        supply = read_wave(folder / "adc_supply.txt", repeats=True)
+        missing = [name for name in SUPPLIES if name not in supply]
+        if missing:
+            raise WaveError(f"adc_supply.txt has no {', '.join(missing)}")
+        figures = analyse(wave, supply, read_schedule(folder / "run.log"), args.vdd)
     except WaveError as error:
         print(f"adc_codes: {error}", file=sys.stderr)
         return 1
