@@ -8,7 +8,7 @@ CELLS := comparator ladder_segment tap_switch input_mux clock_tree por
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist clean deps pytest test adc signoff
+.PHONY: all netlist clean deps pytest test adc trip-shift signoff
 .SECONDEXPANSION:
 
 all: netlist cosim
@@ -35,6 +35,11 @@ pytest: deps
 adc: deps all
 	signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0 --out $(BUILD)/adc-main
 	@cat $(BUILD)/adc-main/spec/adc_full/*/post.log
+
+# one comparator's trip under the calibration and the conversion pattern, typical, by hand
+trip-shift: all
+	signoff sim signoff/alnflash.toml trip_shift --corner tt --samples 0 --out $(BUILD)/trip-shift
+	@grep -h -E '^(calibration_offset|trip_shift)' $(BUILD)/trip-shift/spec/trip_shift/*/run.log
 
 # sign off every configuration, then list what is still open
 signoff: all

@@ -3,7 +3,7 @@ alnflash aperture: sampling instant of the input path at three levels
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, clock tree on its own pin
-vvdd vdd 0 {vdd}
+vvdd vdda 0 {vdd}
 vvddclk vddclk 0 {vdd}
 vvss vss 0 0
 
@@ -27,36 +27,47 @@ rdac refn dac 10
 
 * conversion mode, cal driven low by a kit inverter
 vcalin calin 0 {vdd}
-xcaldrv cal calin vdd vss sg13g2_inv_1
+xcaldrv cal calin vdda vss sg13g2_inv_1
 
 * blocks under test
 xclock clk hold holdb cclk lclk vddclk vss clock_tree
-xmux vin dac cal hold holdb bus vdd vss input_mux
+xmux vin dac cal hold holdb cclk bus vdda vss input_mux
 
 * next stages
-* 57 comparator inputs on the bus at about 1.8 fF each, until the comparator netlist exists
-cinputs bus vss 100f
-* 57 clock gate inputs on cclk at about 2 fF each
-cgates cclk vss 114f
-xlogicclk lclkin lclk vdd vss sg13g2_inv_1
+* 45 comparator inputs on the bus at about 1.8 fF each, estimated
+cinputs bus vss 81f
+* 45 comparator clock inputs on cclk at about 3.5 fF each
+cgates cclk vss 158f
+xlogicclk lclkin lclk vdda vss sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(vddclk) v(hold) v(holdb) v(cclk) v(bus) i(vvddclk)
+save v(vdda) v(vddclk) v(hold) v(holdb) v(cclk) v(bus) i(vvddclk)
 echo "aperture: transient of seven cycles"
 tran 5p 33.2n
-let half = v(vdd)[0] / 2
+let half = v(vdda)[0] / 2
 
 * hold edges and held bus, level 0.625 V (edges 1 and 2), 0.8 V (3, 4), 0.975 V (5, 6)
+* The bus is read 100 ps after each hold edge, before cclk rises, so that the kick
+* compensation, which meets no firing comparator here, stays out of the reading.
+meas tran hold_rise_1 when v(hold)=$&half rise=1 td=5.5n
 meas tran hold_rise_2 when v(hold)=$&half rise=1 td=10.5n
+meas tran hold_rise_3 when v(hold)=$&half rise=1 td=15.5n
 meas tran hold_rise_4 when v(hold)=$&half rise=1 td=20.5n
+meas tran hold_rise_5 when v(hold)=$&half rise=1 td=25.5n
 meas tran hold_rise_6 when v(hold)=$&half rise=1 td=30.5n
-meas tran flat_625 find v(bus) at=8.0n
-meas tran held_625 find v(bus) at=13.0n
-meas tran flat_800 find v(bus) at=18.0n
-meas tran held_800 find v(bus) at=23.0n
-meas tran flat_975 find v(bus) at=28.0n
-meas tran held_975 find v(bus) at=33.0n
+let read_1 = hold_rise_1 + 0.1n
+let read_2 = hold_rise_2 + 0.1n
+let read_3 = hold_rise_3 + 0.1n
+let read_4 = hold_rise_4 + 0.1n
+let read_5 = hold_rise_5 + 0.1n
+let read_6 = hold_rise_6 + 0.1n
+meas tran flat_625 find v(bus) at=$&read_1
+meas tran held_625 find v(bus) at=$&read_2
+meas tran flat_800 find v(bus) at=$&read_3
+meas tran held_800 find v(bus) at=$&read_4
+meas tran flat_975 find v(bus) at=$&read_5
+meas tran held_975 find v(bus) at=$&read_6
 
 * clock order at the edge of cycle 4
 meas tran cclk_rise when v(cclk)=$&half rise=1 td=20.5n

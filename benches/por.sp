@@ -7,23 +7,23 @@ alnflash por: release on a supply ramp
 
 * ramp the supply from zero through a small source resistance
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply vdd 1
+rsupply supply vdda 1
 vvss vss 0 0
 
 * load the block with the kit inverter that crosses into the logic
-xpor vdd vss por_n por
-xcross por_b por_n vdd vss sg13g2_inv_1
+xpor vdda vss por_n por
+xcross por_b por_n vdda vss sg13g2_inv_1
 
 .tran {(tramp+thold)/4000} {tramp+thold} 0 {(tramp+thold)/4000}
 
 .control
 set num_threads=1
-save v(vdd) v(por_n) i(vsupply)
+save v(vdda) v(por_n) i(vsupply)
 
 * run the ramp and the hold after it
 echo "por: supply ramp and hold"
 run
-wrdata por_wave.txt v(vdd) v(por_n)
+wrdata por_wave.txt v(vdda) v(por_n)
 echo "por: waveform written to por_wave.txt"
 
 * average the supply current over the last tenth of the hold

@@ -12,7 +12,7 @@ alnflash comparator tile: clock to output at 10 mV overdrive
 .param vtap=0.625 overdrive=10m
 .param tstop={tedge0+26*tper}
 
-vvdd vdd 0 {vdd}
+vvdd vdda 0 {vdd}
 
 * references through their source resistance
 vvrefp refp_src 0 {vrefp}
@@ -23,7 +23,7 @@ rrefn refn_src vrefn 10
 * ladder with tile 3 in its place
 xseg1 vrefn a1 a2 a3 t4 0 ladder_segment
 xseg2 t4 b1 b2 b3 t8 0 ladder_segment
-xtile t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s dac bus cclk en0 en1 en2 d0 d1 d2 vdd 0 tile
+xtile t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s dac bus cclk en0 en1 en2 d0 d1 d2 vdda 0 tile
 xseg4 t12 c1 c2 c3 t16 0 ladder_segment
 xseg5 t16 e1 e2 e3 t20 0 ladder_segment
 xseg6 t20 f1 f2 f3 t24 0 ladder_segment
@@ -45,21 +45,21 @@ xseg20 t76 y1 y2 y3 vrefp 0 ladder_segment
 * select lines parked by kit cells as the logic drives them: quarter gates and tile gate off
 vlow low 0 0
 vhigh high 0 {vdd}
-xselq0 qs0 high vdd 0 sg13g2_inv_1
-xselq1 qs1 high vdd 0 sg13g2_inv_1
-xselq2 qs2 high vdd 0 sg13g2_inv_1
-xselq3 qs3 high vdd 0 sg13g2_inv_1
-xselqb0 qsb0 low vdd 0 sg13g2_inv_1
-xselqb1 qsb1 low vdd 0 sg13g2_inv_1
-xselqb2 qsb2 low vdd 0 sg13g2_inv_1
-xselqb3 qsb3 low vdd 0 sg13g2_inv_1
-xsels s high vdd 0 sg13g2_inv_1
-xselcal cal high vdd 0 sg13g2_inv_1
+xselq0 qs0 high vdda 0 sg13g2_inv_1
+xselq1 qs1 high vdda 0 sg13g2_inv_1
+xselq2 qs2 high vdda 0 sg13g2_inv_1
+xselq3 qs3 high vdda 0 sg13g2_inv_1
+xselqb0 qsb0 low vdda 0 sg13g2_inv_1
+xselqb1 qsb1 low vdda 0 sg13g2_inv_1
+xselqb2 qsb2 low vdda 0 sg13g2_inv_1
+xselqb3 qsb3 low vdda 0 sg13g2_inv_1
+xsels s high vdda 0 sg13g2_inv_1
+xselcal cal high vdda 0 sg13g2_inv_1
 
 * enables on, from the logic's output cells
-xen0 en0 low vdd 0 sg13g2_inv_1
-xen1 en1 low vdd 0 sg13g2_inv_1
-xen2 en2 low vdd 0 sg13g2_inv_1
+xen0 en0 low vdda 0 sg13g2_inv_1
+xen1 en1 low vdda 0 sg13g2_inv_1
+xen2 en2 low vdda 0 sg13g2_inv_1
 
 * the rest of the DAC line: 20 more tile gates, estimated
 cdacrest dac 0 100f
@@ -67,13 +67,13 @@ cdacrest dac 0 100f
 * clock through 50 ohm into the clock tree
 vclk clk_src 0 pulse(0 {vdd} {tedge0-trise/2} {trise} {trise} {tper/2-trise} {tper})
 rclk clk_src clk 50
-xclock clk hold holdb cclk lclk vdd 0 clock_tree
-xlclkload lclkout lclk vdd 0 sg13g2_inv_1
+xclock clk hold holdb cclk lclk vdda 0 clock_tree
+xlclkload lclkout lclk vdda 0 sg13g2_inv_1
 
-* input mux on VIN; the other 54 comparators on the bus and clock are estimated
-xmux vin dac cal hold holdb bus vdd 0 input_mux
-cbusrest bus 0 110f
-ccclkrest cclk 0 160f
+* input mux on VIN; the other 42 comparators on the bus and clock are estimated
+xmux vin dac cal hold holdb cclk bus vdda 0 input_mux
+cbusrest bus 0 86f
+ccclkrest cclk 0 150f
 
 * VIN through 50 ohm, changed one nanosecond after each sampling edge
 * The first pass climbs in 2 mV steps, one per cycle, to find where the tile trips once the
@@ -87,9 +87,9 @@ bvin vin_src 0 v = vcentre + stair*(2m*ramped((time-tedge0-1n)/tper) - 24m)
 rvin vin_src vin 50
 
 * capture inputs of the logic
-xcap0 cap0 d0 vdd 0 sg13g2_inv_1
-xcap1 cap1 d1 vdd 0 sg13g2_inv_1
-xcap2 cap2 d2 vdd 0 sg13g2_inv_1
+xcap0 cap0 d0 vdda 0 sg13g2_inv_1
+xcap1 cap1 d1 vdda 0 sg13g2_inv_1
+xcap2 cap2 d2 vdda 0 sg13g2_inv_1
 
 .save v(cclk) v(d0) v(d1) v(d2) v(bus) v(clk)
 .tran 10p {tstop}
