@@ -1,11 +1,14 @@
 Design review
 =============
 
-The design review of the plan found the faults below before any design work. Each is kept
-with the case that showed it, its severity, the fix that was taken into the plan and the
-test or run that covers it now, or the later work that will. A second reading of the plan
-added the two cases R1 and R2. Figures name the run that made them (see the run table in
-``doc/runs.rst``).
+The plan was reviewed before any design work, and its second revision after the first
+cut had been measured. Each finding is kept here with the case that showed it, its
+severity, the fix taken into the plan and the test or run that covers it now, or the
+later work that will. A second reading of the first plan added R1 and R2. Figures name
+the run that made them, and the run table gives their CPU time.
+
+Findings on the first plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -18,93 +21,181 @@ added the two cases R1 and R2. Figures name the run that made them (see the run 
      - Test or run
    * - DR1
      - 19 comparators fire on a bus driven from a kilo-ohm DAC node in calibration and 15
-       fire on a 50 ohm driven bus in conversion, so the kick moves the trip by 5 to 20 mV
-       between the two modes, and by a different amount at each common mode.
+       on a 50 ohm driven bus in conversion, so the kick moves the trip between the modes.
      - critical
      - One sampling switch, shared by both modes, holds the bus from before the comparators
-       fire until after they reset. Calibration fires groups of 15, 14, 14 and 14.
-     - Open. The bench that finds one comparator's trip under both firing patterns at
-       three common modes is not written yet (listed in ``signoff/pending``). The
-       centre_codes row covers the effect on the whole ADC.
+       fire until after they reset. Exactly 15 comparators fire in both modes.
+     - The trip_shift bench (``make trip-shift``, by hand, not in CI) finds one
+       comparator's trip in both modes at 0.625, 0.8 and 0.975 V. At tt on nominal
+       devices the shift was 0.125, 0.3125 and 0.0625 mV. Two groups, firing patterns,
+       the other corners and a project row are later work, listed in ``signoff/pending``.
    * - DR2
      - Groups decided after different histories on a slow DAC node, so recorded trips
        depended on the group by 1 to 6 mV.
      - major
-     - Each group is swept on its own with S - 1 settle cycles before every decision.
-       Ladder Thevenin resistance at most 1 kohm, tap gates at most 300 ohm, DAC residual
-       at most 0.1 mV.
-     - The adc bench prints the bus error against the ideal tap at each group's hold edges
-       (bus_error_g0_mv to bus_error_g3_mv). The ladder bench prints thevenin_ohm and the dac
-       bench the residual for S = 1 and S = 2.
+     - Each group is swept on its own after four settle cycles. Ladder Thevenin resistance
+       at most 1 kohm, DAC residual at most 0.1 mV.
+     - The adc bench prints the bus error against the selected tap at each group's firings
+       (bus_error_g0_mv to bus_error_g2_mv, worst as bus_error_mv, a reported row). The
+       ladder bench prints thevenin_ohm (row ladder_thevenin).
    * - DR3
      - The agreement figure could not reach the unselected comparators on the same draw.
      - major
      - The core lists the comparator array first, and the agreement bench characterises
        every comparator by a parallel binary search.
-     - The array is first in the core. The agreement bench is later work (pending).
+     - The array is first in the core and the 45 comparators are first in the array. The
+       agreement bench is later work (pending).
    * - DR4
-     - Without a sampling switch each comparator samples at its own instant, a spread of
-       58 ps at tt and 229 ps at ss_cold.
+     - Without a sampling switch each comparator samples at its own instant.
      - major
-     - The shared sampling switch sets one instant. Its tracking delay may vary at most
-       10 ps over 0.6 to 1.0 V at ss_cold.
-     - The aperture bench prints aperture_spread_ps.
+     - The shared sampling switch sets one instant, with a tracking-delay spread of at most
+       10 ps.
+     - The aperture bench prints aperture_spread_ps (row aperture_spread, pending).
    * - DR5
      - With RECAL tied low, random flip-flops at power-up leave the engine stuck or in DONE
        with random enables.
      - major
      - A power-on reset releases the engine once per supply ramp. Unused states restart,
        the selection is 15 indices, and the sum saturates.
-     - The por bench (por_startup row). The adc bench starts from a VDD ramp with RECAL low;
-       in its partial run at tt the reset never released inside the whole ADC (open, see the
-       note on it). The logic testbench starts from random registers.
+     - The por bench (row por_startup). The adc bench starts from a supply ramp with RECAL
+       low and prints por_release_ns. The logic testbench starts from scrambled registers.
    * - DR6
      - The run was too short for the centre codes, and the CI time did not close.
      - major
-     - The adc run is sized from its event list and checks that it ends after the last code.
-       CPU time per cycle is measured on a 20-cycle slice at ss_cold first.
+     - The adc run is sized from its event list and checks that it ends after the last
+       code. CPU time a cycle is measured on a 20-cycle slice first.
      - The adc bench prints last_code_ns and run_end_ns and fails when the run is shorter.
-       The profiles and the run table are in ``doc/runs.rst``. The run needs two to three
-       hours of one core, far over its 20-minute budget, so its rows are open until the run
-       is made faster.
+       A 20-cycle slice at ss_cold took 10.6 s a cycle (run table).
    * - DR7
      - Falling-edge capture left about 1.5 ns for a decision.
      - major
      - The logic captures on the next rising edge, and CODE leaves 3 cycles after its
        sampling edge.
-     - The adc bench prints capture_margin_ns. The logic testbench checks the latency of 3.
+     - The adc bench prints capture_margin_ns (row capture_margin). The logic testbench
+       checks the latency.
    * - DR8
-     - The SNDR budget was not totalled, and sigma 0.3 to 0.4 LSB leaves the stretch row out
-       of reach.
+     - The SNDR budget was not totalled.
      - major
      - Offset sigma at most 7.5 mV at every corner, aim 6 mV, and one budget table.
-     - The model bench with every term on is later work (pending). The comparator bench and
+     - The model bench is later work (pending). The comparator bench's seeded search and
        the adc bench's trip_sigma_mv give the first figures.
    * - DR9
-     - A latch-type clock gate costs about 23 fJ a cycle when off, so 57 gates took more than
-       their budget.
+     - A latch-type clock gate costs about 23 fJ a cycle when off.
      - minor
      - 280 uW for the tree, sampling drive and gates, and 10 fJ a cycle for a gated-off
        comparator.
      - The clock tree has its own supply pin in the adc bench, which prints clock_tree_mw
-       beside analog_power_mw. The comparator bench prints gated_fj.
+       (row clock_tree_power). The comparator bench prints gated_fj (row
+       comparator_gated).
    * - R1
-     - Comparators fire about 0.7 ns after CLK rises, so their enable latches stay open
-       until then. Enables launched on the same rising edge can pass the open latch and fire
-       a group one cycle early on the old bus value, leaving three groups invalid.
+     - Enables launched on the rising edge could pass an open enable latch and fire a group
+       one cycle early.
      - critical
-     - Every control for the analog (enables, tap selects and the input-mux select) is
-       registered on the falling edge of CLK.
-     - The logic testbench checks that every control changes only after a falling edge,
-       and the d_cosim smoke deck measures each control's lag after the falling pin edge.
-       The simulation with the routed logic's shortest and longest output delays waits for
-       the logic's flow (pending).
+     - Every analog control is registered on the falling edge of CLK, and the clock gate
+       is a plain gate.
+     - The logic testbench checks that every control changes only after a falling edge.
+       The run with the routed logic's delays waits for the logic's flow (pending).
    * - R2
-     - With a 1 ms supply ramp the power-on reset must release below 1.08 V, so calibration
-       would run and finish near 0.95 V and be kept at 1.2 V.
+     - With a 1 ms supply ramp the power-on reset releases below 1.08 V.
      - major
-     - After the power-on reset releases, the engine waits 65536 cycles (328 us) before it
-       sweeps. The wait is a parameter, shortened to 8 cycles only in the library that the
-       whole-ADC transistor run uses.
-     - The logic testbench runs the full wait. The por bench prints release_vdd for the
-       1 ms ramp.
+     - The engine waits 65536 cycles after the release before it sweeps (8 in the library
+       of the whole-ADC run).
+     - The logic testbench runs the full wait. The por bench prints release_vdd.
+
+Findings on the second revision
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - The core's supply net, named like the parameter vdd on a line of about 150 nodes,
+       was cut loose by ngspice, so nothing analog was powered.
+     - critical
+     - No net is named after a parameter: vdda, vssa, refp and refn.
+     - The adc bench prints idd_wait_ua and idd_sweep_ua, held above 2 uA and 50 uA by
+       the rows analog_supply_wait and analog_supply_sweep.
+   * - DR11
+     - Transmission gates are in weak inversion at the bottom of the range at ss_cold.
+     - critical
+     - Bootstrapped mux legs and boosted tap-mux gates.
+     - Later work. The aperture and dac benches print the figures, and their rows are
+       pending.
+   * - DR12
+     - The DAC path leaves a steady error of about 4 mV at tt.
+     - major
+     - Find the cause and remove it.
+     - The adc bench prints the bus error against the selected tap (bus_error_mv, 3.7 mV
+       at tt). In the whole-ADC run the bus still lags its tap after the DAC path has
+       recovered from the comparators' kick, which biases calibration (see the note on
+       the calibration bias). The dac bench's steady error without comparators is not
+       explained yet.
+   * - DR13
+     - The whole-ADC run needed about 9 s of CPU a cycle and stopped early.
+     - major
+     - Revision 2's schedule, the supply connected, a 27-device comparator with a plain
+       gate, a shorter clock tree and power-on reset, and a truncation-error factor of 20.
+     - The run table gives the CPU time of each adc run, about 41 minutes at tt against
+       the plan's 20. The comparator bench prints solver_trip_mv (row
+       comparator_solver_trip, pending at 0.70 mV). Looser settings stopped the run (see
+       the note on 'timestep too small').
+   * - DR14
+     - Comparator offset sigma about 10 mV against 7.5 mV.
+     - major
+     - Larger cross-coupled devices and a narrower tail.
+     - Hand runs of the comparator bench over 16 seeds. The seeded offset row is later
+       work (pending).
+   * - DR15
+     - References and VIN ahead of the supply forward-bias the switches.
+     - minor
+     - The adc bench ramps the references and VIN with the supply.
+     - The adc bench.
+   * - DR16
+     - A firing group kicks the held bus by about 57 mV.
+     - major
+     - Equal firing counts in both modes, and a kick compensation capacitor from cclk to
+       the bus (see the note on the kick of the firing group).
+     - The trip_shift bench. Firing patterns with few and with most comparators deciding 1
+       are later work.
+   * - DR17
+     - The DAC does not settle in one track phase.
+     - major
+     - A DAC time constant of at most 0.5 ns and boosted select lines.
+     - Later work. The adc bench prints bus_error_mv.
+   * - DR18
+     - Firing counts matched for one group only.
+     - major
+     - Three groups of exactly 15, one comparator a tap.
+     - The logic testbench checks the enable count of every calibration cycle.
+   * - DR19
+     - The run budget did not close.
+     - major
+     - The 45-comparator schedule of 255 sweep cycles.
+     - The run table.
+   * - DR20
+     - The calibration-bias budget was overspent by its own targets.
+     - major
+     - 0.5 mV split into pedestal difference, DAC residual and firing pattern.
+     - Later work. The aperture bench prints both pedestals of today's path.
+   * - DR21
+     - The bootstrapped VIN leg overstresses its oxide on a large step.
+     - minor
+     - The bootstrapped gate rises no faster than the bus follows.
+     - Later work, with the bootstrapped legs.
+   * - DR22
+     - Twelve comparators beyond the input range almost never serve.
+     - major
+     - 45 comparators, three on each threshold tap.
+     - The array, logic and adc bench have 45 comparators. The centre_codes row, pending
+       at 14 of 16 on both samples at tt (see the note on the calibration bias).
+   * - DR23
+     - Conversion can fire two comparators on one tap.
+     - major
+     - A tap moves at most 0.1 mV for one firing comparator, or a refinement pass.
+     - Later work, with the trip_shift bench's one- and two-firing cases.

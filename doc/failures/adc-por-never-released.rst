@@ -1,19 +1,24 @@
 Power-on reset never released inside the whole ADC
 ==================================================
 
-A partial run of the adc bench at tt without mismatch (``signoff sim signoff/alnflash.toml
-adc_full --corner tt --samples 0 --at tstop=8.5e-7``, 150 clock cycles) never raised the
-input-mux select, so calibration never started. A hand rerun of that deck to 450 ns showed
-why: por_n stayed at 25 mV from the end of the supply ramp to the end of the run, while the
-logic clock swung rail to rail. The same power-on reset in its own bench, with the same
-transient settings and the same ramp, releases at 272 ns.
+A partial run of the adc bench at tt without mismatch (150 clock cycles) never raised the
+input-mux select, so calibration never started. por_n stayed at 25 mV to the end of the
+run while the logic clock swung rail to rail, although the same power-on reset released
+at 272 ns in its own testbench with the same ramp.
 
-The initial solution of the whole-ADC deck does not start the power-on reset from rest. With
-VDD at 0 V and the references already at 1.05 V and 0.55 V, the operating point puts 0.14 V
-on the divider tap and 0.19 V on the detector and output-stage nodes, where its own bench
-starts them at 0 V. The comparators' SR latches likewise sit at about 0.34 V, between the
-rails, and never resolve, because no comparator is enabled before calibration.
+The analog supply of the core was not connected. The core's instance line carried about
+150 nodes, and ngspice 45 replaces a node from the 100th position on whose name equals a
+``.param`` name by a new local node, without a message. The supply net was named vdd like
+the corner parameter, so every comparator, tap switch, mux and the power-on reset inside
+the core ran from a floating net that sat near 0.6 V. That is also why the comparator
+latches sat at 0.34 V.
 
-The cause inside the power-on reset is not found yet. Its latch and delay stage must release
-from any such start, and the comparator latches need a defined state at power-up. Both are
-the first things to mend before the next whole-ADC run.
+No net in the levels above or in the benches is named after a parameter any more: the
+analog supply is vdda, its ground vssa, and the reference nets refp and refn. The adc
+bench prints the analog supply current before the sweep (idd_wait_ua) and during it
+(idd_sweep_ua), and two rows of the project's configuration hold them above 2 uA and 50 uA.
+In the first run with the renamed nets (``signoff sim signoff/alnflash.toml adc_full
+--corner tt --samples 0 --at tstop=6e-7``) the power-on reset released at 272 ns and the
+sweep started 70 ns later.
+With the reset's delay capacitor later halved to 0.25 pF, it releases at 161 ns in the
+whole-ADC run at tt on nominal devices and at 157 and 159 ns on the two mismatch samples.

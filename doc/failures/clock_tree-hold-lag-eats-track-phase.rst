@@ -12,3 +12,10 @@ channel chains also drew crowbar current through their slow edges.
 The rising path now uses two inverters of L = 0.25 um, and the falling path senses cclk with
 two short inverters that drive the hold gates directly. The lag fell to 247 ps at tt and
 178 ps at ff_hot, and the hold lead to 386 ps and 304 ps.
+
+The two delay inverters on the rising path were later removed to save two sequential
+transitions on every clock edge in the whole-ADC run. The NAND that starts cclk now takes
+hold itself, so the three cclk driver stages alone give the lead. The aperture testbench
+(``signoff sim signoff/alnflash.toml aperture --corner tt,ss_cold,ff_hot``) now gives a hold
+lead of 229, 351 and 170 ps and a lag of 256, 410 and 184 ps at tt, ss_cold and ff_hot.
+

@@ -6,6 +6,7 @@ outputs. In a hand-run transient at tt with inputs 1.2 mV and then 3 mV below th
 it decided high both times after a high decision. The NAND whose output was about to
 switch loaded its core output with Miller capacitance while the other did not, so the
 load on the two outputs depended on the stored state and favoured the last decision.
-The latch is now a cross-coupled NOR pair behind two inverters, so each core output
-sees one inverter whatever the state, and the same transient decides both signs
-correctly.
+The core outputs now drive two small inverters, so each sees the same load whatever the
+latch holds, and the inverters set and clear a latch of two keeper inverters through
+NMOS pull-downs (see the note on the clear that lost the last decision). The comparator
+bench repeats this case as memory_errors, which is 0 at tt, ss_cold and ff_hot.

@@ -1,0 +1,30 @@
+Whole-ADC run stopped with 'timestep too small'
+===============================================
+
+Whole-ADC runs stop now and then with 'timestep too small', the step cut eight times below
+the least step of 1e-20 s after failed Newton iterations. The stop is deterministic: the
+same deck stops at the same time point, 0.6 to 0.95 ns after a rising clock edge, while
+the firing comparators regenerate. A copy of one deck that ends 60 ps after its stop ran
+through it, so the step sizes before the stop decide it.
+
+What was seen and tried, on the adc deck at tt unless stated:
+
+- Relative tolerance loosened to 2e-3: every run stopped, for example at 279, 307, 651
+  and 2066 ns. It is back at its default of 1e-3.
+- Truncation-error factor 20, default tolerances: three runs at tt and one at ff_hot ran
+  to the end, one at ss_cold stopped at 911 ns.
+- Factor 30: sample 1 at tt stopped at 576 ns.
+- The hold lag lengthened to 509 ps (see the note on the calibration bias): all three runs
+  at tt stopped, at 941, 1286 and 1676 ns. The change was taken back.
+- The ngspice option minbreak at 1 ps left those three stops where they were.
+- Factor 40: two runs stopped at 541 and 596 ns, and the third was ended by hand. On the
+  deck that stopped at 596 ns, itl4 at 50 left the stop where it was, xmu at 0.3 moved it
+  to 476 ns and Gear integration to 306 ns.
+- A shunt resistor on every node (the ngspice option rshunt) and two thresholds on the
+  logic's input bridges did not remove it either.
+
+The waveforms of every node before the stop at 596 ns show point-to-point ringing of the
+trapezoidal rule on stiff nodes of the logic clock path (the clock tree's lclkb and the
+logic's clock input cell), and one firing comparator half way through its regeneration.
+The cause is not found yet. The adc bench keeps a factor of 20. In CI the runs at tt and
+ff_hot and sample 1 at ss_cold run to the end, and sample 2 at ss_cold stops at 641 ns.
