@@ -1,56 +1,21 @@
 Run table
 =========
 
-Each row is one command as it was run on this project's development machine (8 cores), with
-the CPU time of each ngspice run. ngspice runs on one thread, so its wall time and CPU time
-agree within a few per cent. ``signoff sim`` runs are development runs, and ``signoff run``
-is the sign-off that CI makes.
-
-Block benches
--------------
-
-All from ``signoff sim signoff/alnflash.toml tile comparator ladder aperture dac por
---corner tt,ss_cold,ff_hot -j 2`` (schematic, no mismatch), with the transient settings
-of ``signoff/alnflash.toml`` (KLU, trapezoidal, ``xtrtol=7``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corners
-     - Samples
-     - CPU minutes a run
-   * - tile
-     - tt, ss_cold, ff_hot
-     - nominal
-     - 2.6, 2.8, 2.0
-   * - comparator
-     - tt, ss_cold, ff_hot
-     - nominal
-     - 0.15, 0.18, 0.13
-   * - ladder
-     - tt, ss_cold, ff_hot
-     - nominal
-     - under 0.05
-   * - aperture
-     - tt, ss_cold, ff_hot
-     - nominal
-     - 0.1
-   * - dac
-     - tt, ss_cold, ff_hot
-     - nominal
-     - 1.2, 1.2, 0.9
-   * - por (100 ns and 1 ms ramps)
-     - tt, ss_cold, ff_hot
-     - nominal
-     - under 0.05
+Each row is one command as it was run on the development machine (8 cores), with the CPU
+time of each ngspice run. ngspice runs on one thread, so its wall time and CPU time agree
+within a few per cent, but a run is slower when the machine is full: the times below say
+how many ngspice runs shared the machine. ``signoff sim`` runs are development runs, and
+``signoff run`` is the sign-off that CI makes.
 
 Whole ADC
 ---------
 
-The adc bench simulates 822 clock cycles (4.21 us): the supply ramp, the power-on reset,
-the 8-cycle wait of the bench's logic library, the 648-cycle sweep, the assignment, the
-flush and 52 cycles of conversion.
+The adc bench simulates 407 clock cycles (2.035 us): the 100 ns supply ramp and the
+power-on reset (about 32 cycles at tt), the 8-cycle wait of the logic library and the
+synchroniser, the three group sweeps of 85 cycles, the assignment and flush, and 52
+cycles of conversion. The circuit holds 1782 MOSFETs, 1215 of them in the 45 comparators.
+A profile of a running adc deck (perf, 30 s) put 80 % of the time in the PSP model's
+evaluation, so the CPU time follows the number of device evaluations.
 
 .. list-table::
    :header-rows: 1
@@ -58,71 +23,73 @@ flush and 52 cycles of conversion.
    * - Run
      - Corner
      - Samples
-     - CPU minutes
-   * - Profile, hand-run ngspice on the deck that ``signoff sim`` wrote: supply ramp and
-       10 clock cycles (150 ns), first settings (Gear, trtol cut to 1 by the XSPICE
-       devices, step capped at 0.25 ns)
-     - tt
-     - 1
-     - 3.8 (2320 accepted points, 10095 iterations)
-   * - The same profile
+     - CPU minutes a run
+   * - Slice of 20 cycles in the sweep of group 0 (550 to 650 ns), hand-run ngspice on the
+       deck that ``signoff sim signoff/alnflash.toml adc_full --corner ss_cold`` wrote,
+       truncation-error factor 20, eight runs on the machine
      - ss_cold
-     - 1
-     - 5.0 (2400 accepted points, 10859 iterations)
-   * - Slice of 90 cycles (550 ns), first settings
-     - ss_cold
-     - 1
-     - stopped unfinished after 38
-   * - The 150 ns profile with ``xtrtol=7``
-     - tt
-     - 1
-     - 2.8 (1382 accepted points)
-   * - ... and trapezoidal integration
-     - tt
-     - 1
-     - 2.0 (1110 accepted points)
-   * - ... and the step capped at 1 ns (the settings in use)
-     - tt
-     - 1
-     - 1.4 (762 accepted points, 3831 iterations)
-   * - Profile to 400 ns: the supply ramp, the power-on reset, the wait and the first
-       cycles of the sweep, settings in use
-     - tt
-     - 1
-     - 9.7 (4020 accepted points, 20941 iterations, about 65 points a clock cycle)
-   * - The same with 100 ps bridge edges, and with looser abstol and vntol
-     - tt
-     - 1
-     - 9.5 each, with the same number of time points
-   * - ``signoff sim signoff/alnflash.toml adc --corner tt --samples 2`` (whole run, two
-       mismatch samples in parallel)
-     - tt
-     - 2
-     - unfinished: the bench's 120-minute limit at the time stopped both runs
-
-   * - ``signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0 --at
-       tstop=8.5e-7`` (partial run, 150 cycles)
-     - tt
      - nominal
-     - about 25; calibration never started, see the note on the power-on reset
-   * - Hand rerun of that deck to 450 ns with the reset and clock nodes saved
+     - 3.5 for the 20 cycles (10.6 s a cycle, 53 time points a cycle and 7.1 Newton iterations a
+       time point)
+   * - Profile to 600 ns (supply ramp, reset, wait and 73 sweep cycles), factor 20, four
+       runs on the machine
      - tt
-     - nominal
-     - about 11
+     - 1
+     - 10.3 (5363 time points, 5.7 iterations a point)
+   * - The same profile with factor 40
+     - tt
+     - 1
+     - 6.6 (2767 time points, 13.3 iterations a point)
+   * - ``signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0`` and ``--samples
+       2``, and ``--corner ss_cold,ff_hot --samples 0``, factor 20, five runs on the
+       machine
+     - tt, ss_cold, ff_hot
+     - nominal, 1, 2
+     - tt 41, 40 and 41; ff_hot 39; ss_cold stopped at 911 ns after 37.5 ('timestep too
+       small')
+   * - The same at tt with the hold lag lengthened to 509 ps, factor 20, three and then six
+       runs on the machine (twice, the second time with minbreak at 1 ps)
+     - tt
+     - nominal, 1, 2
+     - all stopped with 'timestep too small', at 1286, 941 and 1676 ns, after 19 to 35
+   * - The same with factor 40, hand-run ngspice on the decks, eight runs on the machine
+     - tt
+     - nominal, 1, 2
+     - two stopped at 596 and 541 ns after 21 and 20, one ended by hand
+   * - Back to the 256 ps hold lag, factor 30, three runs on the machine
+     - tt
+     - nominal, 1, 2
+     - sample 1 stopped at 576 ns after 8, the other two ended by hand after 24
+   * - ``signoff run signoff/alnflash.toml`` from ``.ci/run`` in a fresh clone, factor 20,
+       the six adc runs beside the block benches on the machine
+     - tt, ss_cold, ff_hot
+     - 1, 2
+     - tt 36.5 and 37.0; ff_hot 34.5 and 35.1; ss_cold 39.6, and sample 2 stopped at 641 ns
+       after 10.5
 
-The profiles were taken with five to eight other ngspice runs on the machine. At about
-0.15 s a time point and 65 to 80 points a cycle, the 822-cycle run needs two to three hours
-of one core, six to nine times the 20 minutes that the plan gives it. The adc bench therefore
-stops at its 20-minute budget in CI, and its rows are open in ``signoff/pending`` until the
-run is made faster. The note ``doc/failures/adc-run-cpu-time.rst`` gives the settings that
-were tried.
+The plan gives the whole-ADC run 20 minutes of one core at tt and 25 at every corner. At
+the factor of 20 that the bench keeps, a run takes 35 to 41 minutes at every corner, about
+twice the plan's budget (open in ``signoff/pending`` as adc_run_budget). The looser factors
+of 30 and 40 ran faster but stopped with 'timestep too small' (see the note on it). The
+adc bench's limit of 45 minutes leaves room for a full machine. CI used 206 minutes of CPU in all,
+so on a machine with two cores, where the six adc runs go in three rounds, it would take
+about 105 minutes.
+
+Block benches
+-------------
+
+``signoff sim signoff/alnflash.toml comparator por ladder aperture dac tile --corner
+tt,ss_cold,ff_hot --samples 0 -j 6`` (schematic, nominal devices, 24 runs with both ramps
+of the por bench) took 12.1 minutes of CPU together and 2.3 minutes of wall time.
+
+The trip_shift bench (``make trip-shift``, tt, nominal) took about 30 minutes of one core
+with other runs on the machine, so CI does not run it.
 
 CI
 --
 
-``.ci/run`` builds the netlists and the logic library (about 35 s), runs the Python tests
-(about 20 s) and the logic testbench (about 1 minute), and then ``signoff run`` on
-``signoff/alnflash.toml``. The block benches take under 3 minutes of wall time together,
-and the six adc runs (three corners, two samples) stop at their 20-minute budget in
-parallel, so CI takes about 27 minutes on 8 cores (the run of the final tree in a fresh
-clone took 27 minutes).
+``.ci/run`` builds the netlists and the logic library, runs the Python tests and the logic
+testbench in its three configurations, and then ``signoff run`` on
+``signoff/alnflash.toml``. In a fresh clone with an empty HOME it took 41.7 minutes of wall
+time and 206 minutes of CPU on 8 cores, almost all of it in the six adc runs, which start
+together with the block benches and end after 35 to 40 minutes.
