@@ -4,7 +4,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := comparator ladder_segment tap_switch input_mux clock_tree por
+CELLS := comparator ladder_segment tap_switch input_mux clock_tree por select_driver
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 

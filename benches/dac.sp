@@ -37,27 +37,27 @@ xsegment17 t64 t65 t66 t67 t68 vss ladder_segment
 xsegment18 t68 t69 t70 t71 t72 vss ladder_segment
 xsegment19 t72 t73 t74 t75 t76 vss ladder_segment
 xsegment20 t76 t77 t78 t79 t80 vss ladder_segment
-xswitch1 t1 t2 t3 t4 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s1 dac vdda vss tap_switch
-xswitch2 t5 t6 t7 t8 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s2 dac vdda vss tap_switch
-xswitch3 t9 t10 t11 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s3 dac vdda vss tap_switch
-xswitch4 t13 t14 t15 t16 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s4 dac vdda vss tap_switch
-xswitch5 t17 t18 t19 t20 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s5 dac vdda vss tap_switch
-xswitch6 t21 t22 t23 t24 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s6 dac vdda vss tap_switch
-xswitch7 t25 t26 t27 t28 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s7 dac vdda vss tap_switch
-xswitch8 t29 t30 t31 t32 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s8 dac vdda vss tap_switch
-xswitch9 t33 t34 t35 t36 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s9 dac vdda vss tap_switch
-xswitch10 t37 t38 t39 t40 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s10 dac vdda vss tap_switch
-xswitch11 t41 t42 t43 t44 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s11 dac vdda vss tap_switch
-xswitch12 t45 t46 t47 t48 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s12 dac vdda vss tap_switch
-xswitch13 t49 t50 t51 t52 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s13 dac vdda vss tap_switch
-xswitch14 t53 t54 t55 t56 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s14 dac vdda vss tap_switch
-xswitch15 t57 t58 t59 t60 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s15 dac vdda vss tap_switch
-xswitch16 t61 t62 t63 t64 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s16 dac vdda vss tap_switch
-xswitch17 t65 t66 t67 t68 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s17 dac vdda vss tap_switch
-xswitch18 t69 t70 t71 t72 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s18 dac vdda vss tap_switch
-xswitch19 t73 t74 t75 t76 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s19 dac vdda vss tap_switch
-xswitch20 t77 t78 t79 t80 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s20 dac vdda vss tap_switch
-xswitch0 t0 t0 t0 t0 vdda vdda vdda vdda vss vss vss vss s0 dac vdda vss tap_switch
+xswitch1 t1 t2 t3 t4 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl1 slb1 dac vdda vss tap_switch
+xswitch2 t5 t6 t7 t8 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl2 slb2 dac vdda vss tap_switch
+xswitch3 t9 t10 t11 t12 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl3 slb3 dac vdda vss tap_switch
+xswitch4 t13 t14 t15 t16 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl4 slb4 dac vdda vss tap_switch
+xswitch5 t17 t18 t19 t20 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl5 slb5 dac vdda vss tap_switch
+xswitch6 t21 t22 t23 t24 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl6 slb6 dac vdda vss tap_switch
+xswitch7 t25 t26 t27 t28 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl7 slb7 dac vdda vss tap_switch
+xswitch8 t29 t30 t31 t32 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl8 slb8 dac vdda vss tap_switch
+xswitch9 t33 t34 t35 t36 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl9 slb9 dac vdda vss tap_switch
+xswitch10 t37 t38 t39 t40 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl10 slb10 dac vdda vss tap_switch
+xswitch11 t41 t42 t43 t44 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl11 slb11 dac vdda vss tap_switch
+xswitch12 t45 t46 t47 t48 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl12 slb12 dac vdda vss tap_switch
+xswitch13 t49 t50 t51 t52 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl13 slb13 dac vdda vss tap_switch
+xswitch14 t53 t54 t55 t56 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl14 slb14 dac vdda vss tap_switch
+xswitch15 t57 t58 t59 t60 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl15 slb15 dac vdda vss tap_switch
+xswitch16 t61 t62 t63 t64 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl16 slb16 dac vdda vss tap_switch
+xswitch17 t65 t66 t67 t68 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl17 slb17 dac vdda vss tap_switch
+xswitch18 t69 t70 t71 t72 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl18 slb18 dac vdda vss tap_switch
+xswitch19 t73 t74 t75 t76 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl19 slb19 dac vdda vss tap_switch
+xswitch20 t77 t78 t79 t80 ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3 sl20 slb20 dac vdda vss tap_switch
+xswitch0 t0 t0 t0 t0 vdda vdda vdda vdda vss vss vss vss sl0 slb0 dac vdda vss tap_switch
 * DAC line: 600 um of Metal3 at 0.15 fF/um
 cdacline dac vss 90f
 
@@ -76,154 +76,190 @@ cinputs bus vss 81f
 * 45 comparator clock inputs on cclk at about 3.5 fF each
 cgates cclk vss 158f
 
-* select lines, launched 0.2 ns after the falling clock edge as the logic does
-* Each quarter line carries 20 quarter gates (about 0.6 pF), so it gets the kit's x16 cells.
-* Steps: 80 to 0 and 0 to 1 with S = 2, then 40 to 41 with S = 2, 41 to 42 with S = 1,
-* and 80 to 0 and 0 to 1 with S = 1.
-vsel0 selin0 0 pwl(0 0 8.70n 0 8.80n {vdd} 18.70n {vdd} 18.80n 0 73.70n 0 73.80n {vdd} 78.70n {vdd} 78.80n 0)
-vsel1 selin1 0 pwl(0 0 18.70n 0 18.80n {vdd} 28.70n {vdd} 28.80n 0 78.70n 0 78.80n {vdd})
-vsel2 selin2 0 pwl(0 0)
-vsel3 selin3 0 pwl(0 0)
-vsel4 selin4 0 pwl(0 0)
-vsel5 selin5 0 pwl(0 0)
-vsel6 selin6 0 pwl(0 0)
-vsel7 selin7 0 pwl(0 0)
-vsel8 selin8 0 pwl(0 0)
-vsel9 selin9 0 pwl(0 0)
-vsel10 selin10 0 pwl(0 0 28.70n 0 28.80n {vdd} 43.70n {vdd} 43.80n 0)
-vsel11 selin11 0 pwl(0 0 43.70n 0 43.80n {vdd} 58.70n {vdd} 58.80n 0)
-vsel12 selin12 0 pwl(0 0)
-vsel13 selin13 0 pwl(0 0)
-vsel14 selin14 0 pwl(0 0)
-vsel15 selin15 0 pwl(0 0)
-vsel16 selin16 0 pwl(0 0)
-vsel17 selin17 0 pwl(0 0)
-vsel18 selin18 0 pwl(0 0)
-vsel19 selin19 0 pwl(0 0)
-vsel20 selin20 0 pwl(0 {vdd} 8.70n {vdd} 8.80n 0 58.70n 0 58.80n {vdd} 73.70n {vdd} 73.80n 0)
-vqs0 qsin0 0 pwl(0 0 18.70n 0 18.80n {vdd} 28.70n {vdd} 28.80n 0 43.70n 0 43.80n {vdd} 53.70n {vdd} 53.80n 0 78.70n 0 78.80n {vdd})
-vqs1 qsin1 0 pwl(0 0 53.70n 0 53.80n {vdd} 58.70n {vdd} 58.80n 0)
-vqs2 qsin2 0 pwl(0 0)
-vqs3 qsin3 0 pwl(0 {vdd} 8.70n {vdd} 8.80n 0 28.70n 0 28.80n {vdd} 43.70n {vdd} 43.80n 0 58.70n 0 58.80n {vdd} 73.70n {vdd} 73.80n 0)
-xseldrv0 s0 selin0 vdda vss sg13g2_buf_1
-cselline0 s0 vss 15f
-xseldrv1 s1 selin1 vdda vss sg13g2_buf_1
-cselline1 s1 vss 15f
-xseldrv2 s2 selin2 vdda vss sg13g2_buf_1
-cselline2 s2 vss 15f
-xseldrv3 s3 selin3 vdda vss sg13g2_buf_1
-cselline3 s3 vss 15f
-xseldrv4 s4 selin4 vdda vss sg13g2_buf_1
-cselline4 s4 vss 15f
-xseldrv5 s5 selin5 vdda vss sg13g2_buf_1
-cselline5 s5 vss 15f
-xseldrv6 s6 selin6 vdda vss sg13g2_buf_1
-cselline6 s6 vss 15f
-xseldrv7 s7 selin7 vdda vss sg13g2_buf_1
-cselline7 s7 vss 15f
-xseldrv8 s8 selin8 vdda vss sg13g2_buf_1
-cselline8 s8 vss 15f
-xseldrv9 s9 selin9 vdda vss sg13g2_buf_1
-cselline9 s9 vss 15f
-xseldrv10 s10 selin10 vdda vss sg13g2_buf_1
-cselline10 s10 vss 15f
-xseldrv11 s11 selin11 vdda vss sg13g2_buf_1
-cselline11 s11 vss 15f
-xseldrv12 s12 selin12 vdda vss sg13g2_buf_1
-cselline12 s12 vss 15f
-xseldrv13 s13 selin13 vdda vss sg13g2_buf_1
-cselline13 s13 vss 15f
-xseldrv14 s14 selin14 vdda vss sg13g2_buf_1
-cselline14 s14 vss 15f
-xseldrv15 s15 selin15 vdda vss sg13g2_buf_1
-cselline15 s15 vss 15f
-xseldrv16 s16 selin16 vdda vss sg13g2_buf_1
-cselline16 s16 vss 15f
-xseldrv17 s17 selin17 vdda vss sg13g2_buf_1
-cselline17 s17 vss 15f
-xseldrv18 s18 selin18 vdda vss sg13g2_buf_1
-cselline18 s18 vss 15f
-xseldrv19 s19 selin19 vdda vss sg13g2_buf_1
-cselline19 s19 vss 15f
-xseldrv20 s20 selin20 vdda vss sg13g2_buf_1
-cselline20 s20 vss 15f
-xqsdrv0 qs0 qsin0 vdda vss sg13g2_buf_16
-xqinv0 qsb0 qs0 vdda vss sg13g2_inv_16
-cqsline0 qs0 vss 90f
-cqsbline0 qsb0 vss 90f
-xqsdrv1 qs1 qsin1 vdda vss sg13g2_buf_16
-xqinv1 qsb1 qs1 vdda vss sg13g2_inv_16
-cqsline1 qs1 vss 90f
-cqsbline1 qsb1 vss 90f
-xqsdrv2 qs2 qsin2 vdda vss sg13g2_buf_16
-xqinv2 qsb2 qs2 vdda vss sg13g2_inv_16
-cqsline2 qs2 vss 90f
-cqsbline2 qsb2 vss 90f
-xqsdrv3 qs3 qsin3 vdda vss sg13g2_buf_16
-xqinv3 qsb3 qs3 vdda vss sg13g2_inv_16
-cqsline3 qs3 vss 90f
-cqsbline3 qsb3 vss 90f
+* calibration pattern: nothing selected, 4 settle cycles at step 27, then steps 28 to 52, one a cycle
+* Each select is launched 0.2 ns after the falling clock edge from an inverter of the logic's
+* output kind, and drives its line through a select driver as in the core.
+vsel0 selsrc0 0 pwl(0 {vdd})
+xsel0 selin0 selsrc0 vdda vss sg13g2_inv_1
+xsdrv0 selin0 sl0 slb0 vdda vss select_driver
+csline0 sl0 vss 15f
+csbline0 slb0 vss 15f
+vsel1 selsrc1 0 pwl(0 {vdd})
+xsel1 selin1 selsrc1 vdda vss sg13g2_inv_1
+xsdrv1 selin1 sl1 slb1 vdda vss select_driver
+csline1 sl1 vss 15f
+csbline1 slb1 vss 15f
+vsel2 selsrc2 0 pwl(0 {vdd})
+xsel2 selin2 selsrc2 vdda vss sg13g2_inv_1
+xsdrv2 selin2 sl2 slb2 vdda vss select_driver
+csline2 sl2 vss 15f
+csbline2 slb2 vss 15f
+vsel3 selsrc3 0 pwl(0 {vdd})
+xsel3 selin3 selsrc3 vdda vss sg13g2_inv_1
+xsdrv3 selin3 sl3 slb3 vdda vss select_driver
+csline3 sl3 vss 15f
+csbline3 slb3 vss 15f
+vsel4 selsrc4 0 pwl(0 {vdd})
+xsel4 selin4 selsrc4 vdda vss sg13g2_inv_1
+xsdrv4 selin4 sl4 slb4 vdda vss select_driver
+csline4 sl4 vss 15f
+csbline4 slb4 vss 15f
+vsel5 selsrc5 0 pwl(0 {vdd})
+xsel5 selin5 selsrc5 vdda vss sg13g2_inv_1
+xsdrv5 selin5 sl5 slb5 vdda vss select_driver
+csline5 sl5 vss 15f
+csbline5 slb5 vss 15f
+vsel6 selsrc6 0 pwl(0 {vdd})
+xsel6 selin6 selsrc6 vdda vss sg13g2_inv_1
+xsdrv6 selin6 sl6 slb6 vdda vss select_driver
+csline6 sl6 vss 15f
+csbline6 slb6 vss 15f
+vsel7 selsrc7 0 pwl(0 {vdd} 3.70n {vdd} 3.80n 0 28.70n 0 28.80n {vdd})
+xsel7 selin7 selsrc7 vdda vss sg13g2_inv_1
+xsdrv7 selin7 sl7 slb7 vdda vss select_driver
+csline7 sl7 vss 15f
+csbline7 slb7 vss 15f
+vsel8 selsrc8 0 pwl(0 {vdd} 28.70n {vdd} 28.80n 0 48.70n 0 48.80n {vdd})
+xsel8 selin8 selsrc8 vdda vss sg13g2_inv_1
+xsdrv8 selin8 sl8 slb8 vdda vss select_driver
+csline8 sl8 vss 15f
+csbline8 slb8 vss 15f
+vsel9 selsrc9 0 pwl(0 {vdd} 48.70n {vdd} 48.80n 0 68.70n 0 68.80n {vdd})
+xsel9 selin9 selsrc9 vdda vss sg13g2_inv_1
+xsdrv9 selin9 sl9 slb9 vdda vss select_driver
+csline9 sl9 vss 15f
+csbline9 slb9 vss 15f
+vsel10 selsrc10 0 pwl(0 {vdd} 68.70n {vdd} 68.80n 0 88.70n 0 88.80n {vdd})
+xsel10 selin10 selsrc10 vdda vss sg13g2_inv_1
+xsdrv10 selin10 sl10 slb10 vdda vss select_driver
+csline10 sl10 vss 15f
+csbline10 slb10 vss 15f
+vsel11 selsrc11 0 pwl(0 {vdd} 88.70n {vdd} 88.80n 0 108.70n 0 108.80n {vdd})
+xsel11 selin11 selsrc11 vdda vss sg13g2_inv_1
+xsdrv11 selin11 sl11 slb11 vdda vss select_driver
+csline11 sl11 vss 15f
+csbline11 slb11 vss 15f
+vsel12 selsrc12 0 pwl(0 {vdd} 108.70n {vdd} 108.80n 0 128.70n 0 128.80n {vdd})
+xsel12 selin12 selsrc12 vdda vss sg13g2_inv_1
+xsdrv12 selin12 sl12 slb12 vdda vss select_driver
+csline12 sl12 vss 15f
+csbline12 slb12 vss 15f
+vsel13 selsrc13 0 pwl(0 {vdd} 128.70n {vdd} 128.80n 0)
+xsel13 selin13 selsrc13 vdda vss sg13g2_inv_1
+xsdrv13 selin13 sl13 slb13 vdda vss select_driver
+csline13 sl13 vss 15f
+csbline13 slb13 vss 15f
+vsel14 selsrc14 0 pwl(0 {vdd})
+xsel14 selin14 selsrc14 vdda vss sg13g2_inv_1
+xsdrv14 selin14 sl14 slb14 vdda vss select_driver
+csline14 sl14 vss 15f
+csbline14 slb14 vss 15f
+vsel15 selsrc15 0 pwl(0 {vdd})
+xsel15 selin15 selsrc15 vdda vss sg13g2_inv_1
+xsdrv15 selin15 sl15 slb15 vdda vss select_driver
+csline15 sl15 vss 15f
+csbline15 slb15 vss 15f
+vsel16 selsrc16 0 pwl(0 {vdd})
+xsel16 selin16 selsrc16 vdda vss sg13g2_inv_1
+xsdrv16 selin16 sl16 slb16 vdda vss select_driver
+csline16 sl16 vss 15f
+csbline16 slb16 vss 15f
+vsel17 selsrc17 0 pwl(0 {vdd})
+xsel17 selin17 selsrc17 vdda vss sg13g2_inv_1
+xsdrv17 selin17 sl17 slb17 vdda vss select_driver
+csline17 sl17 vss 15f
+csbline17 slb17 vss 15f
+vsel18 selsrc18 0 pwl(0 {vdd})
+xsel18 selin18 selsrc18 vdda vss sg13g2_inv_1
+xsdrv18 selin18 sl18 slb18 vdda vss select_driver
+csline18 sl18 vss 15f
+csbline18 slb18 vss 15f
+vsel19 selsrc19 0 pwl(0 {vdd})
+xsel19 selin19 selsrc19 vdda vss sg13g2_inv_1
+xsdrv19 selin19 sl19 slb19 vdda vss select_driver
+csline19 sl19 vss 15f
+csbline19 slb19 vss 15f
+vsel20 selsrc20 0 pwl(0 {vdd})
+xsel20 selin20 selsrc20 vdda vss sg13g2_inv_1
+xsdrv20 selin20 sl20 slb20 vdda vss select_driver
+csline20 sl20 vss 15f
+csbline20 slb20 vss 15f
+vqs0 qsrc0 0 pwl(0 {vdd} 28.70n {vdd} 28.80n 0 33.70n 0 33.80n {vdd} 48.70n {vdd} 48.80n 0 53.70n 0 53.80n {vdd} 68.70n {vdd} 68.80n 0 73.70n 0 73.80n {vdd} 88.70n {vdd} 88.80n 0 93.70n 0 93.80n {vdd} 108.70n {vdd} 108.80n 0 113.70n 0 113.80n {vdd} 128.70n {vdd} 128.80n 0 133.70n 0 133.80n {vdd})
+xqs0 qin0 qsrc0 vdda vss sg13g2_inv_1
+xqdrv0 qin0 ql0 qlb0 vdda vss select_driver mult=16
+cqline0 ql0 vss 90f
+cqbline0 qlb0 vss 90f
+vqs1 qsrc1 0 pwl(0 {vdd} 33.70n {vdd} 33.80n 0 38.70n 0 38.80n {vdd} 53.70n {vdd} 53.80n 0 58.70n 0 58.80n {vdd} 73.70n {vdd} 73.80n 0 78.70n 0 78.80n {vdd} 93.70n {vdd} 93.80n 0 98.70n 0 98.80n {vdd} 113.70n {vdd} 113.80n 0 118.70n 0 118.80n {vdd} 133.70n {vdd} 133.80n 0 138.70n 0 138.80n {vdd})
+xqs1 qin1 qsrc1 vdda vss sg13g2_inv_1
+xqdrv1 qin1 ql1 qlb1 vdda vss select_driver mult=16
+cqline1 ql1 vss 90f
+cqbline1 qlb1 vss 90f
+vqs2 qsrc2 0 pwl(0 {vdd} 3.70n {vdd} 3.80n 0 23.70n 0 23.80n {vdd} 38.70n {vdd} 38.80n 0 43.70n 0 43.80n {vdd} 58.70n {vdd} 58.80n 0 63.70n 0 63.80n {vdd} 78.70n {vdd} 78.80n 0 83.70n 0 83.80n {vdd} 98.70n {vdd} 98.80n 0 103.70n 0 103.80n {vdd} 118.70n {vdd} 118.80n 0 123.70n 0 123.80n {vdd} 138.70n {vdd} 138.80n 0 143.70n 0 143.80n {vdd})
+xqs2 qin2 qsrc2 vdda vss sg13g2_inv_1
+xqdrv2 qin2 ql2 qlb2 vdda vss select_driver mult=16
+cqline2 ql2 vss 90f
+cqbline2 qlb2 vss 90f
+vqs3 qsrc3 0 pwl(0 {vdd} 23.70n {vdd} 23.80n 0 28.70n 0 28.80n {vdd} 43.70n {vdd} 43.80n 0 48.70n 0 48.80n {vdd} 63.70n {vdd} 63.80n 0 68.70n 0 68.80n {vdd} 83.70n {vdd} 83.80n 0 88.70n 0 88.80n {vdd} 103.70n {vdd} 103.80n 0 108.70n 0 108.80n {vdd} 123.70n {vdd} 123.80n 0 128.70n 0 128.80n {vdd} 143.70n {vdd} 143.80n 0)
+xqs3 qin3 qsrc3 vdda vss sg13g2_inv_1
+xqdrv3 qin3 ql3 qlb3 vdda vss select_driver mult=16
+cqline3 ql3 vss 90f
+cqbline3 qlb3 vss 90f
 
 .control
 set num_threads=1
-save v(hold) v(holdb) v(bus) v(vdda) v(t0) v(t1) v(t41) v(t42)
+save v(bus) v(dac) v(hold) v(holdb) v(vdda) v(ql0) v(ql1) v(ql2) v(ql3) v(qin0) v(qin1) v(qin2) v(qin3)
+save v(sl7) v(sl8) v(sl9) v(sl10) v(sl11) v(sl12) v(sl13) v(selin8) v(selin9) v(selin10) v(selin11) v(selin12) v(selin13)
+save v(t28) v(t29) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40)
+save v(t41) v(t42) v(t43) v(t44) v(t45) v(t46) v(t47) v(t48) v(t49) v(t50) v(t51) v(t52)
 
-echo "dac: transient of 17 cycles"
-tran 10p 82.0n
-let opening = v(vdda)[0] * 0.9
+echo "dac: transient of 29 cycles"
+tran 10p 146.5n
+let supply = v(vdda)[0]
+let opening = supply * 0.9
+let boosted = supply + 0.3
+let halfway = supply * 0.5
 
-* settled taps from the operating point at time zero
-* No select line draws DC current, so the taps at time zero are their static values.
-let tap0 = v(t0)[0]
-let tap1 = v(t1)[0]
-let tap41 = v(t41)[0]
-let tap42 = v(t42)[0]
-
-* bus 100 ps before holdb falls through 90 %
+* read the bus at every firing of the sweep
 * The channel of the sampling switch couples the first part of the holdb edge onto the bus,
-* so the bus is read before the edge starts.
-meas tran open_s2_80_0 when v(holdb)=$&opening fall=1 td=15.5n
-let read_time = open_s2_80_0 - 100e-12
-meas tran bus_s2_80_0 find v(bus) at=$&read_time
-meas tran open_s2_0_1 when v(holdb)=$&opening fall=1 td=25.5n
-let read_time = open_s2_0_1 - 100e-12
-meas tran bus_s2_0_1 find v(bus) at=$&read_time
-meas tran open_s2_40_41 when v(holdb)=$&opening fall=1 td=50.5n
-let read_time = open_s2_40_41 - 100e-12
-meas tran bus_s2_40_41 find v(bus) at=$&read_time
-meas tran open_s1_41_42 when v(holdb)=$&opening fall=1 td=55.5n
-let read_time = open_s1_41_42 - 100e-12
-meas tran bus_s1_41_42 find v(bus) at=$&read_time
-meas tran open_s1_80_0 when v(holdb)=$&opening fall=1 td=75.5n
-let read_time = open_s1_80_0 - 100e-12
-meas tran bus_s1_80_0 find v(bus) at=$&read_time
-meas tran open_s1_0_1 when v(holdb)=$&opening fall=1 td=80.5n
-let read_time = open_s1_0_1 - 100e-12
-meas tran bus_s1_0_1 find v(bus) at=$&read_time
+* so the bus is read 100 ps before the edge starts. No select line draws DC current, so the
+* taps at time zero are their static values.
+let residual_mv = 0
+let residual_static_mv = 0
+let line_high_min_v = 10
+let line_high_max_v = 0
+let line_rise_ns = 0
+foreach step 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52
+  let quarter = $step - 1 - 4 * floor(($step - 1) / 4)
+  let tile = floor(($step - 1) / 4) + 1
+  let launch = 23.7e-9 + 5e-9 * ($step - 28)
+  meas tran open when v(holdb)=$&opening fall=1 td=$&launch
+  let read = open - 100e-12
+  meas tran busread find v(bus) at=$&read
+  meas tran tapread find v(t$step) at=$&read
+  let tapstatic = v(t$step)[0]
+  let error = abs(busread - tapread) * 1000
+  let residual_mv = residual_mv + (error - residual_mv) * (error gt residual_mv)
+  let error = abs(busread - tapstatic) * 1000
+  let residual_static_mv = residual_static_mv + (error - residual_static_mv) * (error gt residual_static_mv)
+  echo "dac: step $step, bus less tap $&error mV against the static tap"
 
-* residuals against the settled taps
-let residual_s2_80_0_mv = (bus_s2_80_0 - tap0) * 1000
-let residual_s2_0_1_mv = (bus_s2_0_1 - tap1) * 1000
-let residual_s2_40_41_mv = (bus_s2_40_41 - tap41) * 1000
-let residual_s1_41_42_mv = (bus_s1_41_42 - tap42) * 1000
-let residual_s1_80_0_mv = (bus_s1_80_0 - tap0) * 1000
-let residual_s1_0_1_mv = (bus_s1_0_1 - tap1) * 1000
-let residual_s2_mv = abs(residual_s2_80_0_mv)
-if abs(residual_s2_0_1_mv) > residual_s2_mv
-  let residual_s2_mv = abs(residual_s2_0_1_mv)
+  * selected lines, their level at the read and the quarter line's rise
+  meas tran level find v(ql$&quarter) at=$&read
+  let high = level - supply
+  let line_high_min_v = line_high_min_v + (high - line_high_min_v) * (high lt line_high_min_v)
+  let line_high_max_v = line_high_max_v + (high - line_high_max_v) * (high gt line_high_max_v)
+  meas tran level find v(sl$&tile) at=$&read
+  let high = level - supply
+  let line_high_min_v = line_high_min_v + (high - line_high_min_v) * (high lt line_high_min_v)
+  let line_high_max_v = line_high_max_v + (high - line_high_max_v) * (high gt line_high_max_v)
+  meas tran edge when v(qin$&quarter)=$&halfway rise=1 td=$&launch
+  meas tran lifted when v(ql$&quarter)=$&boosted rise=1 td=$&launch
+  let rise = (lifted - edge) * 1e9
+  let line_rise_ns = line_rise_ns + (rise - line_rise_ns) * (rise gt line_rise_ns)
 end
-if abs(residual_s2_40_41_mv) > residual_s2_mv
-  let residual_s2_mv = abs(residual_s2_40_41_mv)
-end
-let residual_s1_mv = abs(residual_s1_41_42_mv)
-if abs(residual_s1_80_0_mv) > residual_s1_mv
-  let residual_s1_mv = abs(residual_s1_80_0_mv)
-end
-if abs(residual_s1_0_1_mv) > residual_s1_mv
-  let residual_s1_mv = abs(residual_s1_0_1_mv)
-end
-print residual_s2_80_0_mv residual_s2_0_1_mv residual_s2_40_41_mv residual_s1_41_42_mv residual_s1_80_0_mv residual_s1_0_1_mv
-print residual_s2_mv residual_s1_mv
+
+print residual_mv residual_static_mv
+print line_high_min_v line_high_max_v line_rise_ns
 .endc
 
 .end

@@ -23,7 +23,7 @@ rrefn refn_src vrefn 10
 * ladder with tile 3 in its place
 xseg1 vrefn a1 a2 a3 t4 0 ladder_segment
 xseg2 t4 b1 b2 b3 t8 0 ladder_segment
-xtile t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s dac bus cclk en0 en1 en2 d0 d1 d2 vdda 0 tile
+xtile t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s sb dac bus cclk en0 en1 en2 d0 d1 d2 vdda 0 tile
 xseg4 t12 c1 c2 c3 t16 0 ladder_segment
 xseg5 t16 e1 e2 e3 t20 0 ladder_segment
 xseg6 t20 f1 f2 f3 t24 0 ladder_segment
@@ -54,6 +54,7 @@ xselqb1 qsb1 low vdda 0 sg13g2_inv_1
 xselqb2 qsb2 low vdda 0 sg13g2_inv_1
 xselqb3 qsb3 low vdda 0 sg13g2_inv_1
 xsels s high vdda 0 sg13g2_inv_1
+xselsb sb low vdda 0 sg13g2_inv_1
 xselcal cal high vdda 0 sg13g2_inv_1
 
 * enables on, from the logic's output cells

@@ -32,9 +32,11 @@ rclk clk_src clk 50
 xclock clk hold holdb cclk lclk vddclk 0 clock_tree
 xlclkload lclkb lclk vdda 0 sg13g2_inv_1
 
-* array, input mux and quarter-line complements as in the core
-xarray refn refp qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 dac bus cclk
+* array, input mux and tap-mux line drivers as in the core
+xarray refn refp ql0 ql1 ql2 ql3 qlb0 qlb1 qlb2 qlb3
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 sl16 sl17 sl18 sl19 sl20
++ slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 slb16 slb17 slb18 slb19 slb20
++ dac bus cclk
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14
 + en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
 + en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44
@@ -43,18 +45,39 @@ xarray refn refp qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3
 + d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44
 + vdda 0 comparator_array
 xmux vin dac cal hold holdb cclk bus vdda 0 input_mux
-xqinv0 qsb0 qs0 vdda 0 sg13g2_inv_8
-xqinv1 qsb1 qs1 vdda 0 sg13g2_inv_8
-xqinv2 qsb2 qs2 vdda 0 sg13g2_inv_8
-xqinv3 qsb3 qs3 vdda 0 sg13g2_inv_8
-cqsline0 qs0 0 90f
-cqsbline0 qsb0 0 90f
-cqsline1 qs1 0 90f
-cqsbline1 qsb1 0 90f
-cqsline2 qs2 0 90f
-cqsbline2 qsb2 0 90f
-cqsline3 qs3 0 90f
-cqsbline3 qsb3 0 90f
+xqdrv0 qs0 ql0 qlb0 vdda 0 select_driver mult=16
+xqdrv1 qs1 ql1 qlb1 vdda 0 select_driver mult=16
+xqdrv2 qs2 ql2 qlb2 vdda 0 select_driver mult=16
+xqdrv3 qs3 ql3 qlb3 vdda 0 select_driver mult=16
+xsdrv0 s0 sl0 slb0 vdda 0 select_driver
+xsdrv1 s1 sl1 slb1 vdda 0 select_driver
+xsdrv2 s2 sl2 slb2 vdda 0 select_driver
+xsdrv3 s3 sl3 slb3 vdda 0 select_driver
+xsdrv4 s4 sl4 slb4 vdda 0 select_driver
+xsdrv5 s5 sl5 slb5 vdda 0 select_driver
+xsdrv6 s6 sl6 slb6 vdda 0 select_driver
+xsdrv7 s7 sl7 slb7 vdda 0 select_driver
+xsdrv8 s8 sl8 slb8 vdda 0 select_driver
+xsdrv9 s9 sl9 slb9 vdda 0 select_driver
+xsdrv10 s10 sl10 slb10 vdda 0 select_driver
+xsdrv11 s11 sl11 slb11 vdda 0 select_driver
+xsdrv12 s12 sl12 slb12 vdda 0 select_driver
+xsdrv13 s13 sl13 slb13 vdda 0 select_driver
+xsdrv14 s14 sl14 slb14 vdda 0 select_driver
+xsdrv15 s15 sl15 slb15 vdda 0 select_driver
+xsdrv16 s16 sl16 slb16 vdda 0 select_driver
+xsdrv17 s17 sl17 slb17 vdda 0 select_driver
+xsdrv18 s18 sl18 slb18 vdda 0 select_driver
+xsdrv19 s19 sl19 slb19 vdda 0 select_driver
+xsdrv20 s20 sl20 slb20 vdda 0 select_driver
+cqline0 ql0 0 90f
+cqbline0 qlb0 0 90f
+cqline1 ql1 0 90f
+cqbline1 qlb1 0 90f
+cqline2 ql2 0 90f
+cqbline2 qlb2 0 90f
+cqline3 ql3 0 90f
+cqbline3 qlb3 0 90f
 
 * logic output cells driving the controls, from bench levels
 * Each level is the cell's input, so a source at 0 drives an inverter's line high. The

@@ -125,26 +125,28 @@ Findings on the second revision
      - Transmission gates are in weak inversion at the bottom of the range at ss_cold.
      - critical
      - Bootstrapped mux legs and boosted tap-mux gates.
-     - Later work. The aperture and dac benches print the figures, and their rows are
-       pending.
+     - A select driver on each of the 25 tap-mux lines lifts the NMOS gates about 0.45 V
+       above VDD. The bootstrapped mux legs were tried and not taken (see the note on
+       them). The aperture and dac benches print the figures, and their rows are pending.
    * - DR12
      - The DAC path leaves a steady error of about 4 mV at tt.
      - major
      - Find the cause and remove it.
-     - The adc bench prints the bus error against the selected tap (bus_error_mv, 3.7 mV
-       at tt). In the whole-ADC run the bus still lags its tap after the DAC path has
-       recovered from the comparators' kick, which biases calibration (see the note on
-       the calibration bias). The dac bench's steady error without comparators is not
-       explained yet.
+     - The dac bench's steady error was the ladder recovering from the bench's own 250 mV
+       jump (see the note on it). The bench now sweeps one quarter tap a cycle, and the adc
+       bench prints the bus error against the selected tap (bus_error_mv). The lag of the
+       bus behind its tap in the sweep comes from the tap gates' NMOS halves near
+       threshold, and the select drivers answer it.
    * - DR13
      - The whole-ADC run needed about 9 s of CPU a cycle and stopped early.
      - major
      - Revision 2's schedule, the supply connected, a 27-device comparator with a plain
        gate, a shorter clock tree and power-on reset, and a truncation-error factor of 20.
      - The run table gives the CPU time of each adc run, about 41 minutes at tt against
-       the plan's 20. The comparator bench prints solver_trip_mv (row
-       comparator_solver_trip, pending at 0.70 mV). Looser settings stopped the run (see
-       the note on 'timestep too small').
+       the plan's 20 before the select drivers and about 52 with them. The comparator
+       bench prints solver_trip_mv (row comparator_solver_trip, pending at 0.70 mV).
+       Looser settings and Gear integration stopped the run, and with the select drivers
+       five of six runs stop (see the note on 'timestep too small').
    * - DR14
      - Comparator offset sigma about 10 mV against 7.5 mV.
      - major
@@ -167,7 +169,10 @@ Findings on the second revision
      - The DAC does not settle in one track phase.
      - major
      - A DAC time constant of at most 0.5 ns and boosted select lines.
-     - Later work. The adc bench prints bus_error_mv.
+     - Select drivers on the 25 lines and the hold capacitor halved to 0.24 pF. The dac
+       bench with one firing a step prints residual_mv (row dac_residual, pending), and
+       the adc bench prints bus_error_mv. The residual against the firing comparator's own
+       tap needs comparators in the dac bench, which is later work.
    * - DR18
      - Firing counts matched for one group only.
      - major
@@ -192,8 +197,10 @@ Findings on the second revision
      - Twelve comparators beyond the input range almost never serve.
      - major
      - 45 comparators, three on each threshold tap.
-     - The array, logic and adc bench have 45 comparators. The centre_codes row, pending
-       at 14 of 16 on both samples at tt (see the note on the calibration bias).
+     - The array, logic and adc bench have 45 comparators. The centre_codes row, pending:
+       14 of 16 on both samples at tt before the select drivers, and with them the runs at
+       tt stop before conversion (see the notes on the calibration bias and on 'timestep too
+       small').
    * - DR23
      - Conversion can fire two comparators on one tap.
      - major

@@ -85,6 +85,65 @@ of the por bench) took 12.1 minutes of CPU together and 2.3 minutes of wall time
 The trip_shift bench (``make trip-shift``, tt, nominal) took about 30 minutes of one core
 with other runs on the machine, so CI does not run it.
 
+DAC path experiments
+--------------------
+
+Each row below is the adc deck that ``signoff sim signoff/alnflash.toml adc_full --corner
+tt --samples 0`` wrote, cut at 620 ns (the supply ramp, the reset, the wait and 77 cycles
+of group 0's sweep) and run by hand with ngspice, with four to seven ngspice runs on the
+machine. The note on the calibration bias gives what each change did to the bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU minutes
+   * - First cut
+     - 10.5
+   * - First cut with Gear integration
+     - 8.2, stopped at 406 ns
+   * - First select driver (26 devices) on all 25 lines
+     - 15.9
+   * - The same with the hold capacitor halved
+     - stopped at 336 ns after 7.4
+   * - First select driver on the quarter lines only
+     - 12.9, stopped at 596 ns
+   * - The same with the hold capacitor halved
+     - 13.5
+   * - First select driver on the quarter lines and a 12-device driver on the tile lines
+     - 14.4
+   * - The same with the hold capacitor halved
+     - 14.6
+
+The select drivers add about a third to the CPU time of a run. The 18-device driver now in
+the core adds 450 MOSFETs and removes 50 (the quarter-line inverters and the tile gates'
+complement inverters), so the circuit holds 2182 MOSFETs against 1782.
+
+With the select drivers
+-----------------------
+
+``signoff sim signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2``, the
+six runs at once beside block benches, eight to ten ngspice runs on the machine. A first
+try had the driver's complement inverted (see the note on it) and is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - tt, samples 1 and 2
+     - stopped at 996 and 1446 ns ('timestep too small')
+   * - ss_cold, samples 1 and 2
+     - stopped at 1056 and 596 ns
+   * - ff_hot, sample 1
+     - stopped at 931 ns
+   * - ff_hot, sample 2
+     - ended after about 50 minutes of wall time, about 52 of CPU
+
+The same six with Gear integration: both tt runs stopped at 256 and 266 ns within 11
+minutes, and the other four were ended by hand. The dac bench takes about 6 minutes of one
+core at each corner with the select drivers, against 1.3 before.
+
 CI
 --
 

@@ -4,7 +4,8 @@
 * that comparator 3(j-3)+m of tile j is drawn in index order. The end tiles and the VREFN
 * tap switch follow.
 .subckt comparator_array refn refp qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 dac bus cclk
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20 dac bus cclk
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14
 + en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
 + en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44
@@ -14,30 +15,30 @@
 + vdda vssa
 
 * comparator tiles
-xtile3 t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s3 dac bus cclk en0 en1 en2 d0 d1 d2 vdda vssa tile
-xtile4 t12 t16 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s4 dac bus cclk en3 en4 en5 d3 d4 d5 vdda vssa tile
-xtile5 t16 t20 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s5 dac bus cclk en6 en7 en8 d6 d7 d8 vdda vssa tile
-xtile6 t20 t24 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s6 dac bus cclk en9 en10 en11 d9 d10 d11 vdda vssa tile
-xtile7 t24 t28 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s7 dac bus cclk en12 en13 en14 d12 d13 d14 vdda vssa tile
-xtile8 t28 t32 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s8 dac bus cclk en15 en16 en17 d15 d16 d17 vdda vssa tile
-xtile9 t32 t36 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s9 dac bus cclk en18 en19 en20 d18 d19 d20 vdda vssa tile
-xtile10 t36 t40 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s10 dac bus cclk en21 en22 en23 d21 d22 d23 vdda vssa tile
-xtile11 t40 t44 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s11 dac bus cclk en24 en25 en26 d24 d25 d26 vdda vssa tile
-xtile12 t44 t48 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s12 dac bus cclk en27 en28 en29 d27 d28 d29 vdda vssa tile
-xtile13 t48 t52 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s13 dac bus cclk en30 en31 en32 d30 d31 d32 vdda vssa tile
-xtile14 t52 t56 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s14 dac bus cclk en33 en34 en35 d33 d34 d35 vdda vssa tile
-xtile15 t56 t60 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s15 dac bus cclk en36 en37 en38 d36 d37 d38 vdda vssa tile
-xtile16 t60 t64 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s16 dac bus cclk en39 en40 en41 d39 d40 d41 vdda vssa tile
-xtile17 t64 t68 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s17 dac bus cclk en42 en43 en44 d42 d43 d44 vdda vssa tile
+xtile3 t8 t12 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s3 sb3 dac bus cclk en0 en1 en2 d0 d1 d2 vdda vssa tile
+xtile4 t12 t16 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s4 sb4 dac bus cclk en3 en4 en5 d3 d4 d5 vdda vssa tile
+xtile5 t16 t20 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s5 sb5 dac bus cclk en6 en7 en8 d6 d7 d8 vdda vssa tile
+xtile6 t20 t24 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s6 sb6 dac bus cclk en9 en10 en11 d9 d10 d11 vdda vssa tile
+xtile7 t24 t28 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s7 sb7 dac bus cclk en12 en13 en14 d12 d13 d14 vdda vssa tile
+xtile8 t28 t32 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s8 sb8 dac bus cclk en15 en16 en17 d15 d16 d17 vdda vssa tile
+xtile9 t32 t36 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s9 sb9 dac bus cclk en18 en19 en20 d18 d19 d20 vdda vssa tile
+xtile10 t36 t40 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s10 sb10 dac bus cclk en21 en22 en23 d21 d22 d23 vdda vssa tile
+xtile11 t40 t44 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s11 sb11 dac bus cclk en24 en25 en26 d24 d25 d26 vdda vssa tile
+xtile12 t44 t48 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s12 sb12 dac bus cclk en27 en28 en29 d27 d28 d29 vdda vssa tile
+xtile13 t48 t52 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s13 sb13 dac bus cclk en30 en31 en32 d30 d31 d32 vdda vssa tile
+xtile14 t52 t56 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s14 sb14 dac bus cclk en33 en34 en35 d33 d34 d35 vdda vssa tile
+xtile15 t56 t60 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s15 sb15 dac bus cclk en36 en37 en38 d36 d37 d38 vdda vssa tile
+xtile16 t60 t64 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s16 sb16 dac bus cclk en39 en40 en41 d39 d40 d41 vdda vssa tile
+xtile17 t64 t68 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s17 sb17 dac bus cclk en42 en43 en44 d42 d43 d44 vdda vssa tile
 
 * end tiles
-xtile1 refn t4 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s1 dac vdda vssa end_tile
-xtile2 t4 t8 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s2 dac vdda vssa end_tile
-xtile18 t68 t72 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s18 dac vdda vssa end_tile
-xtile19 t72 t76 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s19 dac vdda vssa end_tile
-xtile20 t76 refp qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s20 dac vdda vssa end_tile
+xtile1 refn t4 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s1 sb1 dac vdda vssa end_tile
+xtile2 t4 t8 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s2 sb2 dac vdda vssa end_tile
+xtile18 t68 t72 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s18 sb18 dac vdda vssa end_tile
+xtile19 t72 t76 qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s19 sb19 dac vdda vssa end_tile
+xtile20 t76 refp qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s20 sb20 dac vdda vssa end_tile
 
 * DAC step 0, the VREFN tap itself
 * Its quarter gates are held on, so s0 alone selects VREFN whatever the quarter lines show.
-xswitch0 refn refn refn refn vdda vdda vdda vdda vssa vssa vssa vssa s0 dac vdda vssa tap_switch
+xswitch0 refn refn refn refn vdda vdda vdda vdda vssa vssa vssa vssa s0 sb0 dac vdda vssa tap_switch
 .ends comparator_array

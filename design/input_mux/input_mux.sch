@@ -61,10 +61,10 @@ C {lab_pin.sym} 720 200 0 0 {name=l30 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 760 170 0 1 {name=l31 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 760 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {sampling switch: tracking delay against charge injection onto 0.5 pF} 680 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=C1 model=cap_cmim w=12.7u l=12.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 0 {name=l33 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 1040 230 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {0.49 pF hold: kT/C 92 uV rms, charge drawn per DAC step kept small} 980 250 0 0 0.2 0.2 {}
+T {0.24 pF hold: kT/C 130 uV rms, and half the charge each DAC step draws through the tap gates} 980 250 0 0 0.2 0.2 {}
 C {capa.sym} 1340 200 0 0 {name=C2 m=1 value=120f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1340 170 0 0 {name=l35 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 1340 230 0 0 {name=l36 sig_type=std_logic lab=vss}

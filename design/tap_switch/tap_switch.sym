@@ -43,6 +43,8 @@ L 4 80 50 100 50 {}
 T {vdd} 75 44 0 1 0.2 0.2 {}
 L 4 80 70 100 70 {}
 T {vss} 75 64 0 1 0.2 0.2 {}
+L 4 80 90 100 90 {}
+T {sb} 75 84 0 1 0.2 0.2 {}
 T {@symname} -60 252 0 0 0.2 0.2 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=t1 dir=inout}
@@ -58,6 +60,7 @@ B 5 -102.5 187.5 -97.5 192.5 {name=qb1 dir=in}
 B 5 -102.5 207.5 -97.5 212.5 {name=qb2 dir=in}
 B 5 -102.5 227.5 -97.5 232.5 {name=qb3 dir=in}
 B 5 97.5 7.5 102.5 12.5 {name=s dir=in}
+B 5 97.5 87.5 102.5 92.5 {name=sb dir=in}
 B 5 97.5 27.5 102.5 32.5 {name=dac dir=inout}
 B 5 97.5 47.5 102.5 52.5 {name=vdd dir=inout}
 B 5 97.5 67.5 102.5 72.5 {name=vss dir=inout}

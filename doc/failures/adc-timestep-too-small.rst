@@ -28,3 +28,33 @@ trapezoidal rule on stiff nodes of the logic clock path (the clock tree's lclkb 
 logic's clock input cell), and one firing comparator half way through its regeneration.
 The cause is not found yet. The adc bench keeps a factor of 20. In CI the runs at tt and
 ff_hot and sample 1 at ss_cold run to the end, and sample 2 at ss_cold stops at 641 ns.
+
+Gear integration
+----------------
+
+With a first select driver in the core (its complement inverted, see the note on it),
+three of the six runs at the three corners stopped the same way under the trapezoidal rule
+(``signoff sim signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2``):
+sample 1 at ff_hot at 266 ns, sample 1 at ss_cold at 341 ns and sample 2 at ss_cold at
+591 ns. Every node of the ff_hot deck, saved
+up to 10 ps before its stop, shows the hold line and the logic clock alternating from one
+time point to the next by up to 70 mV (hold at 1.279, 1.347, 1.302 and 1.334 V), the
+point-to-point ringing of the trapezoidal rule on stiff nodes. "Cause unrecorded" means
+that a device model flagged the iteration as not converged, not that a node failed the
+tolerance test.
+
+Gear integration damps such modes. The stopped ff_hot and ss_cold decks, each cut a little
+beyond its stop, ran through with Gear, as did a partial deck of the first select driver
+that had stopped at 336 ns. A partial deck of the first cut with Gear stopped at 406 ns
+with a factor of 20 and ran through with a factor of 10. The six full runs with Gear,
+however, stopped at tt on both samples, at 256 and 266 ns, and Gear moved the comparator
+bench's trip by 1.72 mV against the defaults (0.70 mV for the trapezoidal rule at factor
+20). The adc bench therefore keeps the trapezoidal rule.
+
+With the driver mended, five of the six runs stop: sample 1 at tt at 996 ns and sample 2
+at 1446 ns, sample 1 at ss_cold at 1056 ns and sample 2 at 596 ns, and sample 1 at ff_hot
+at 931 ns. Only sample 2 at ff_hot runs to the end. Just before the ff_hot stop at 266 ns
+one logic input (the inverted decision of comparator 9) was crossing the upper threshold
+of its input bridge, and a copy of that deck with a single bridge threshold ran through
+the stop, as did one with 50 ps bridge delays. The sample-2 ss_cold deck with the single
+threshold stopped at the same 596 ns, so the bridges are not the whole cause either.

@@ -27,3 +27,58 @@ the edge did not change, because the reset returns most of the kick within 250 p
 clock fall in either case, and the three runs with it stopped with 'timestep too small'.
 The change was taken back. The DAC path that recovers within one track phase (boosted
 select lines and a lower DAC time constant) is the next step.
+
+Where the lag sits
+------------------
+
+The adc deck cut at 620 ns (``signoff sim`` wrote it at tt, nominal devices; group 0's
+sweep up to step 76) was run by hand once for each change below, and the bus, the selected
+tap and the comparators' own taps were read at every firing edge from step 8 on. The
+selected tap and the own taps droop alike (both by about 0.8 mV on average), so the lag of
+the bus behind the selected tap is the whole bias. Negative figures put the bus below the
+tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the first cut
+     - Bus less selected tap, mean
+     - Worst
+   * - None
+     - -1.94 mV
+     - -3.70 mV
+   * - Quarter gates twice as wide
+     - -1.70 mV
+     - -3.93 mV
+   * - DAC leg and sampling switch twice as wide
+     - -1.96 mV
+     - -3.57 mV
+   * - Hold capacitor halved to 0.24 pF
+     - -1.29 mV
+     - -2.67 mV
+   * - Tail of each comparator precharged in reset
+     - -2.11 mV
+     - -3.94 mV
+   * - Tap gates' NMOS gates at 4/3 of their logic level (ideal boost, bench only)
+     - -0.25 mV
+     - -0.43 mV
+   * - The same on the quarter lines only
+     - -0.75 mV
+     - -1.66 mV
+   * - The same on the tile lines only
+     - -1.14 mV
+     - -2.12 mV
+   * - Ideal boost on both and the hold capacitor halved
+     - -0.06 mV
+     - -0.17 mV
+
+Wider switches add as much capacitance as they remove resistance, and the comparators' own
+reset does not set the pace. The lag comes from the NMOS halves of the tap gates, which are
+near threshold between 0.7 and 0.8 V, and from the charge that each step draws onto the
+bus. The fix is therefore the boosted select lines of the revised plan, with the hold
+capacitor halved. A first select driver that charged the line to VDD through a PMOS in a
+switched well and then lifted it (26 devices) reached the line's boosted level about
+1.3 ns after its input and added about half to the run's CPU time; with it the mean lag
+was -0.95 mV (worst -1.80 mV). The driver in the core now charges the line through an NMOS
+pass device and lifts it with a buffered capacitor once a delay stage sees the line
+charged (18 devices, boosted level within 0.8 ns).

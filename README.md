@@ -23,6 +23,7 @@ VIN --50R--[VIN gate]--+                               sampling switch, hold cap
 DAC node --[DAC gate]--+                              |
    ^                                                  +--> 45 comparators (+ input)
 [tap mux, 81 quarter taps] <-- ladder, 80 rppd units -+    nominal taps (- input)
+   ^ 25 boosted select lines from the select drivers
 VREFP, VREFN                                               | d[44:0]      ^ en, s, q, cal
 CLK --> [clock tree] --> hold, comparator clock, logic clock v            |
 VDDA --> [power-on reset] --+--> [calibration engine + summing encoder] --> CODE[3:0], CAL_DONE
@@ -52,43 +53,47 @@ it sweeps. A RECAL pulse starts a new calibration.
 ## Results
 
 The table gives each row of the specification and of the project's configuration that has a
-bench, from `signoff run signoff/alnflash.toml` as `.ci/run` makes it in a fresh clone, on
-schematic netlists (no layout yet). Whole-ADC rows show the two seeded mismatch samples at
-each corner they name, block rows the nominal devices. Figures in bold miss their limit and
-are open in `signoff/pending` with the reason. "stopped" marks sample 2 at ss_cold, whose
-run stops at 641 ns with 'timestep too small'.
+bench, on schematic netlists (no layout yet). Whole-ADC rows come from `signoff sim
+signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2`, the same decks that
+`signoff run` makes in CI, and show the two seeded mismatch samples at each corner they name.
+Block rows come from `signoff sim` of each bench on nominal devices, the comparator, ladder
+and por rows from the CI run before the select drivers (those cells did not change). Figures in bold miss
+their limit and are open in `signoff/pending` with the reason. "stopped" marks a run that
+stops with 'timestep too small' before it prints its figures: with the select drivers in the
+core, five of the six adc runs stop that way.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ramp_codes | at least 16 codes | 16, 16 | | |
-| ramp_monotonic | no reversal | 0, 0 | | |
-| analog_power | at most 1.0 mW | 0.438, 0.438 | | |
-| cal_done | 1 | 1, 1 | 1, stopped | 1, 1 |
-| centre_codes | 16 hits | **14, 14** | **11, stopped** | **15**, 16 |
-| tile_decision | at most 2.0 ns | 0.61 to 0.93 | 1.15 to 1.59 | 0.51 to 0.75 |
+| ramp_codes | at least 16 codes | **stopped, stopped** | | 16 (sample 2) |
+| ramp_monotonic | no reversal | **stopped, stopped** | | 0 (sample 2) |
+| analog_power | at most 1.0 mW | **stopped, stopped** | | |
+| cal_done | 1 | **stopped, stopped** | **stopped, stopped** | **stopped**, 1 |
+| centre_codes | 16 hits | **stopped, stopped** | **stopped, stopped** | **stopped, 15** |
+| tile_decision | at most 2.0 ns | 0.61 to 0.93 | up to 1.56 | 0.51 to 0.75 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | 1, 1 | 1, 1 | 1, 1 |
-| clock_tree_power | at most 0.28 mW | 0.206, 0.206 | | |
-| capture_margin | at least 0 ns | 3.31, 2.45 | 2.25, stopped | 3.67, 2.67 |
-| analog_supply_wait | at least 2 uA | 29.9, 29.2 | 21.7, stopped | 41.7, 38.6 |
-| analog_supply_sweep | at least 50 uA | 246.5, 246.3 | 210.1, stopped | 303.9, 303.6 |
-| trip_sigma (reported) | 7.5 mV | 8.16, 8.60 | 9.28, stopped | 8.29, 8.33 |
-| sweep_bus_error (reported) | 0.1 mV | 3.68, 3.80 | 38.2, stopped | 0.32, 0.33 |
+| clock_tree_power | at most 0.28 mW | **stopped, stopped** | | |
+| capture_margin | at least 0 ns | **stopped, stopped** | **stopped, stopped** | **stopped**, 3.45 |
+| analog_supply_wait | at least 2 uA | **stopped, stopped** | **stopped, stopped** | **stopped**, 186.6 |
+| analog_supply_sweep | at least 50 uA | **stopped, stopped** | **stopped, stopped** | **stopped**, 3174 |
+| sweep_bus_error (reported) | 0.1 mV | 0.47, 0.47 in the groups swept before the stops | | 0.33 (sample 2) |
 | comparator_decision | at most 1.5 ns | 0.71 | 1.16 | 0.60 |
 | comparator_energy | at most 60 fJ at tt | 50.4 | | |
 | comparator_gated | at most 10 fJ at tt | 2.89 | | |
 | comparator_solver_trip | at most 0.2 mV | **0.70** | **1.09** | 0.016 |
 | ladder_thevenin | at most 1000 ohm | 623 | 674 | 571 |
-| dac_residual | at most 0.1 mV | **4.16** | **104.5** | **2.19** |
-| aperture_spread | at most 10 ps | **122** | **465** | **11.9** |
+| dac_residual | at most 0.1 mV | **1.13** | **6.90** | **0.17** |
+| aperture_spread | at most 10 ps | **101** | **659** | **15.0** |
 | hold_lead | at least 100 ps | 229 | 351 | 170 |
 | hold_lag | at least 100 ps | 256 | 410 | 184 |
 
-The whole-ADC rows at tt pass except centre_codes: calibration reads each trip a few
-millivolts high while the DAC path recovers from the comparators' kick, and on each sample
-two thresholds have no comparator close enough to absorb that (see
-`doc/failures/calibration-bias-from-dac-recovery.rst`). `doc/runs.rst` gives the CPU time
-of every run, and `doc/design_review.rst` the review's findings with the run that covers
-each.
+The select drivers lift the tap gates above the supply while they are selected, and with
+them the bus follows the calibration DAC: in the groups that the tt runs swept before they
+stopped, the bus lay 0.15 mV below its tap on average (0.47 mV at worst), against 1.9 mV
+(3.7 mV) before, when calibration read every trip high and 14 of the 16 code centres hit on
+each sample (see `doc/failures/calibration-bias-from-dac-recovery.rst`). The whole-ADC runs
+now stop with 'timestep too small' more often than they end (see
+`doc/failures/adc-timestep-too-small.rst`). `doc/runs.rst` gives the CPU time of every run,
+and `doc/design_review.rst` the review's findings with the run that covers each.
 
 ## Setting up and running
 
@@ -99,7 +104,7 @@ a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means 
 failed is on the list in `signoff/pending`.
 
 Run the whole ADC at typical and print its codes (this builds the netlists and the logic
-library first; the transistor run takes about 40 minutes of one core):
+library first; the transistor run takes about 55 minutes of one core):
 
 ```
 make adc
@@ -118,7 +123,7 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 
 | Path | Contents |
 |---|---|
-| `design/CELL/` | Leaf cells as xschem schematics and symbols: comparator, ladder_segment, tap_switch, input_mux, clock_tree, por |
+| `design/CELL/` | Leaf cells as xschem schematics and symbols: comparator, ladder_segment, tap_switch, select_driver, input_mux, clock_tree, por |
 | `spice/` | The levels above as SPICE subcircuits: tile, comparator array, core, logic interface, top (alnflash) |
 | `rtl/` | The calibration engine and summing encoder in SystemVerilog, and the d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each bench in `signoff/alnflash.toml` |
@@ -137,7 +142,7 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 | comparator | One comparator on a held bus and a ladder tap | decision_ns, energy_fj, gated_fj, offset_mv, solver_trip_mv |
 | ladder | The 80-unit ladder between its references | thevenin_ohm, tap_error_mv |
 | aperture | Clock tree and input mux with a 120 mV/ns input ramp at three levels | aperture_spread_ps, hold_lead_ps, hold_lag_ps |
-| dac | Ladder, tap mux, input mux and clock tree stepping the DAC as the engine does | residual_s2_mv, residual_s1_mv |
+| dac | Ladder, tap mux with its select drivers, input mux and clock tree, four settle cycles and then one quarter tap a cycle from step 28 to 52 as the engine sweeps | residual_mv, residual_static_mv, line_high_min_v, line_high_max_v, line_rise_ns |
 | trip_shift | One comparator's trip in calibration and in conversion at three common modes, by a bisection within one transient (not run in CI) | trip_shift_mv, calibration_offset_mv |
 
 ## What is open
