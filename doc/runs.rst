@@ -149,6 +149,11 @@ CI
 
 ``.ci/run`` builds the netlists and the logic library, runs the Python tests and the logic
 testbench in its three configurations, and then ``signoff run`` on
-``signoff/alnflash.toml``. In a fresh clone with an empty HOME it took 41.7 minutes of wall
-time and 206 minutes of CPU on 8 cores, almost all of it in the six adc runs, which start
-together with the block benches and end after 35 to 40 minutes.
+``signoff/alnflash.toml``. In a fresh clone with an empty HOME, on the tree with the select
+drivers, it took about 49 minutes of wall time on 8 cores and ended SIGNOFF OPEN; the spec
+checks took 2809 s of it. The six adc runs start together with the block benches. Five of
+them stop with 'timestep too small' at the same time points as the development runs above
+(596 to 1446 ns), and sample 2 at ff_hot runs to the end in about 48 minutes.
+
+Before the select drivers, the same command took 41.7 minutes of wall time and 206 minutes
+of CPU, almost all of it in the six adc runs, which ended after 35 to 40 minutes.
