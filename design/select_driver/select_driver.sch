@@ -114,6 +114,6 @@ T {pass: turns off once the line rises above VDD less VT, so the boost stays on 
 C {sg13g2_pr/cap_cmim.sym} 140 800 0 0 {name=CB model=cap_cmim w=12.5u l=12.5u m=\{mult\} spiceprefix=X}
 C {lab_pin.sym} 140 770 0 1 {name=l69 sig_type=std_logic lab=line}
 C {lab_pin.sym} 140 830 0 1 {name=l70 sig_type=std_logic lab=kick}
-T {boost: 0.23 pF a unit against about 70 fF of tile line, VDD + 0.35 V at tt} 80 850 0 0 0.2 0.2 {}
+T {boost: 0.23 pF a unit against about 70 fF of tile line, lifts it 0.42 to 0.48 V above VDD at tt} 80 850 0 0 0.2 0.2 {}
 T {mult = 1 for a tile line, 16 for a quarter line (21 quarter gates and wire)} 440 850 0 0 0.2 0.2 {}
 C {code_shown.sym} 1040 870 0 0 {name=size only_toplevel=false value=".param mult=1"}
