@@ -20,7 +20,8 @@ module alnflash_engine #(
     localparam int COMPARATORS = 45;
     localparam int THRESHOLDS = 15;
     localparam int GROUPS = 3;
-    localparam int LAST_STEP = 80;
+    localparam int FIRST_STEP = 6;
+    localparam int LAST_STEP = 74;
     localparam int SETTLE_CYCLES = 4;
     localparam int FLUSH_CYCLES = 5;
     localparam int LAST_SLOT = 2 * THRESHOLDS;
@@ -103,7 +104,7 @@ module alnflash_engine #(
                 SETTLING: begin
                     if (settle_count == 2'(SETTLE_CYCLES - 1)) begin
                         state <= SWEEPING;
-                        step  <= '0;
+                        step  <= 7'(FIRST_STEP);
                         phase <= '0;
                     end else begin
                         settle_count <= settle_count + 1'b1;
@@ -116,7 +117,7 @@ module alnflash_engine #(
                     end else begin
                         phase <= '0;
                         if (step >= 7'(LAST_STEP)) begin
-                            step         <= '0;
+                            step         <= 7'(FIRST_STEP);
                             settle_count <= '0;
                             if (group >= 2'(GROUPS - 1)) begin
                                 state <= ASSIGNING;
@@ -216,7 +217,7 @@ module alnflash_engine #(
     // cost every comparator
     always_comb begin
         for (int i = 0; i < COMPARATORS; i++) begin
-            eligible[i] = flipped[i] && (flip_step[i] != 7'd0) && !used[i];
+            eligible[i] = flipped[i] && (flip_step[i] != 7'(FIRST_STEP)) && !used[i];
             cost[i]     = distance(flip_step[i], centre);
         end
     end
@@ -335,9 +336,9 @@ module alnflash_engine #(
         dac_next = !restart && !unused && (state == SETTLING || state == SWEEPING);
         cal_next = dac_next || (!restart && !unused && state == ASSIGNING);
 
-        // Step 0 is the VREFN tile s[0], whose four inputs are all tied to VREFN, and it
-        // takes q[3] as if it were tap 4j with j = 0.
-        tap    = (state == SWEEPING) ? step : 7'd0;
+        // The settle cycles hold the first step of the sweep. Step 0 would be the VREFN tile
+        // s[0], whose four inputs are all tied to VREFN, taking q[3] as tap 4j with j = 0.
+        tap    = (state == SWEEPING) ? step : 7'(FIRST_STEP);
         tile   = 5'((tap + 7'd3) >> 2);
         s_next = '0;
         q_next = '0;

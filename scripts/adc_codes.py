@@ -11,7 +11,10 @@ import numpy as np
 
 COMPARATORS = 45
 GROUPS = 3
-STEPS = 81
+FIRST_STEP = 6
+LAST_STEP = 74
+STEPS = LAST_STEP - FIRST_STEP + 1
+THRESHOLDS = 15
 QUARTER_STEP = 6.25e-3
 VREFN = 0.55
 RAMP_SAMPLES = 32
@@ -162,7 +165,7 @@ def calibration(wave, vdd):
     for group in range(GROUPS):
         fires, period = firings(wave, vdd, group)
         worst_tap, worst_ideal = 0.0, 0.0
-        for step, fire in enumerate(fires):
+        for step, fire in enumerate(fires, start=FIRST_STEP):
             bus = value_at(wave, "xadc.xcore.bus", fire)
             worst_tap = max(worst_tap, abs(bus - value_at(wave, tap_name(step), fire)))
             worst_ideal = max(worst_ideal, abs(bus - (VREFN + step * QUARTER_STEP)))
@@ -176,6 +179,38 @@ def calibration(wave, vdd):
         figures[f"sweep_g{group}_end_ns"] = fires[-1] * 1e9
     figures["bus_error_mv"] = max(figures[f"bus_error_g{group}_mv"] for group in range(GROUPS))
     return flips, figures
+
+
+def trip_shifts(flips):
+    """Recorded trips less their taps: each tap's mean, the mean over all and the spread.
+
+    A flip at step f puts the trip between steps f - 1 and f, so it is taken at f - 1/2. The
+    spread has the quarter-step quantisation, a uniform error of variance step^2 / 12, taken out.
+    """
+    figures = {}
+    valid = [(index, step) for index, step in enumerate(flips) if step not in (None, FIRST_STEP)]
+    figures["invalid_comparators"] = COMPARATORS - len(valid)
+    if not valid:
+        return figures
+    shifts = {index: (step - 0.5 - tap_step(index)) * QUARTER_STEP for index, step in valid}
+    values = np.array(list(shifts.values()))
+    figures["mean_flip_step"] = float(np.mean([step for _, step in valid]))
+    figures["trip_mean_mv"] = float(np.mean(values)) * 1e3
+    figures["trip_sigma_mv"] = float(np.std(values)) * 1e3
+    spread = max(0.0, float(np.var(values)) - QUARTER_STEP**2 / 12)
+    figures["trip_spread_mv"] = np.sqrt(spread) * 1e3
+
+    # each threshold tap's three comparators
+    worst = None
+    for threshold in range(1, THRESHOLDS + 1):
+        own = [shifts[index] for index in range(3 * (threshold - 1), 3 * threshold) if index in shifts]
+        if own:
+            mean = float(np.mean(own)) * 1e3
+            figures[f"tap{threshold}_shift_mv"] = mean
+            if worst is None or abs(mean) > abs(worst):
+                worst = mean
+    figures["tap_shift_worst_mv"] = worst
+    return figures
 
 
 def capture_margin(wave, schedule, vdd, start):
@@ -231,13 +266,7 @@ def analyse(wave, supply, schedule, vdd):
     # sweep: flip steps, trip spread and bus error at each group's hold edges
     flips, sweep = calibration(wave, vdd)
     figures.update(sweep)
-    valid = [(index, step) for index, step in enumerate(flips) if step not in (None, 0)]
-    figures["invalid_comparators"] = COMPARATORS - len(valid)
-    if valid:
-        offsets = [(step - 0.5 - tap_step(index)) * QUARTER_STEP for index, step in valid]
-        figures["mean_flip_step"] = float(np.mean([step for _, step in valid]))
-        figures["trip_mean_mv"] = float(np.mean(offsets)) * 1e3
-        figures["trip_sigma_mv"] = float(np.std(offsets)) * 1e3
+    figures.update(trip_shifts(flips))
 
     # analog supply current before calibration and in the sweep
     sweep_start = sweep["sweep_g0_start_ns"] * 1e-9

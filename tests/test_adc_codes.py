@@ -17,6 +17,7 @@ RAMP = 100e-9
 STIMULUS_EDGE = 350
 FIRST_FIRING = 60
 STEP = 0.25e-9
+GROUP_CYCLES = 4 + adc_codes.STEPS
 
 
 def ideal_code(volts):
@@ -37,7 +38,7 @@ class Bench:
     """A synthetic run of the adc bench: an ideal converter with chosen trips and errors."""
 
     def __init__(self, codes=None, flips=None, bus_error=None, latency=3, decision=0.8e-9, late=None,
-                 firings=81, idd_wait=5e-6, idd_sweep=150e-6):
+                 firings=adc_codes.STEPS, idd_wait=5e-6, idd_sweep=150e-6):
         self.codes = codes if codes is not None else [ideal_code(v) for v in stimulus()]
         self.flips = flips if flips is not None else nominal_flips()
         self.bus_error = bus_error or {}
@@ -54,7 +55,7 @@ class Bench:
         return EDGE0 + number * PERIOD
 
     def first_firing(self, group):
-        return FIRST_FIRING + 85 * group
+        return FIRST_FIRING + GROUP_CYCLES * group
 
     def step_wave(self, events, initial=0.0):
         """A level that jumps at the given (time, level) events."""
@@ -87,9 +88,10 @@ class Bench:
         # the bus on each step's tap at its hold edge, taps at their ideal levels
         bus = []
         for group in range(3):
-            for step in range(81):
+            for step in range(adc_codes.FIRST_STEP, adc_codes.LAST_STEP + 1):
                 error = self.bus_error.get((group, step), 0.0)
-                bus.append((self.edge(self.first_firing(group) + step) - 1e-9, 0.55 + step * 6.25e-3 + error))
+                fire = self.edge(self.first_firing(group) + step - adc_codes.FIRST_STEP)
+                bus.append((fire - 1e-9, 0.55 + step * 6.25e-3 + error))
         waves["v(xadc.xcore.bus)"] = self.step_wave(bus, 0.8)
         for step in range(81):
             waves[f"v({adc_codes.tap_name(step)})"] = np.full_like(self.time, 0.55 + step * 6.25e-3)
@@ -100,7 +102,7 @@ class Bench:
             if flip is None:
                 waves[f"v(xadc.d{index})"] = np.zeros_like(self.time)
                 continue
-            fire = self.edge(self.first_firing(index % 3) + flip)
+            fire = self.edge(self.first_firing(index % 3) + flip - adc_codes.FIRST_STEP)
             waves[f"v(xadc.d{index})"] = self.step_wave([(fire + self.late.get(index, self.decision), VDD)])
 
         names = ["time", *waves]
@@ -137,7 +139,7 @@ def test_ideal_converter(tmp_path):
     assert result["centre_hits"] == 16
     assert result["invalid_comparators"] == 0
     assert result["mean_flip_step"] == pytest.approx(np.mean(nominal_flips()))
-    assert result["sweep_g1_start_ns"] == pytest.approx((EDGE0 + (FIRST_FIRING + 85) * PERIOD) * 1e9, abs=STEP * 1e9)
+    assert result["sweep_g1_start_ns"] == pytest.approx((EDGE0 + (FIRST_FIRING + GROUP_CYCLES) * PERIOD) * 1e9, abs=STEP * 1e9)
     assert result["por_release_ns"] == pytest.approx(270, abs=0.3)
 
 
@@ -162,7 +164,9 @@ def test_trip_offsets_known(tmp_path):
     flips = [adc_codes.tap_step(i) + 1 for i in range(45)]
     result = figures(Bench(flips=flips).write(tmp_path))
     assert result["trip_sigma_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["trip_spread_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["trip_mean_mv"] == pytest.approx(3.125, abs=1e-6)
+    assert result["tap_shift_worst_mv"] == pytest.approx(3.125, abs=1e-6)
     assert result["mean_flip_step"] == pytest.approx(np.mean(flips))
 
 
@@ -172,22 +176,39 @@ def test_trip_sigma_known(tmp_path):
     result = figures(Bench(flips=flips).write(tmp_path))
     offsets = [(flip - 0.5 - adc_codes.tap_step(i)) * 6.25 for i, flip in enumerate(flips)]
     assert result["trip_sigma_mv"] == pytest.approx(np.std(offsets), rel=1e-6)
+    assert result["trip_spread_mv"] == pytest.approx(np.sqrt(np.var(offsets) - 6.25**2 / 12), rel=1e-6)
+
+
+@pytest.mark.parametrize("low,high", [(-3, 2), (4, -1)])
+def test_tap_shifts_worst_in_both_orders(tmp_path, low, high):
+    print(f"tap 2 moved {low} steps, tap 14 moved {high} steps")
+    flips = [adc_codes.tap_step(i) for i in range(45)]
+    for index in (3, 4, 5):
+        flips[index] += low
+    for index in (39, 40, 41):
+        flips[index] += high
+    result = figures(Bench(flips=flips).write(tmp_path))
+    assert result["tap2_shift_mv"] == pytest.approx((low - 0.5) * 6.25, abs=1e-6)
+    assert result["tap14_shift_mv"] == pytest.approx((high - 0.5) * 6.25, abs=1e-6)
+    assert result["tap1_shift_mv"] == pytest.approx(-3.125, abs=1e-6)
+    worst = max(low - 0.5, high - 0.5, key=abs)
+    assert result["tap_shift_worst_mv"] == pytest.approx(worst * 6.25, abs=1e-6)
 
 
 def test_invalid_comparators(tmp_path):
-    print("one comparator at step 0, one never")
+    print("one comparator at the first step, one never")
     flips = nominal_flips()
-    flips[5], flips[10] = 0, None
+    flips[5], flips[10] = adc_codes.FIRST_STEP, None
     result = figures(Bench(flips=flips).write(tmp_path))
     assert result["invalid_comparators"] == 2
-    assert result["flip_steps"].split()[5] == "0"
+    assert result["flip_steps"].split()[5] == str(adc_codes.FIRST_STEP)
     assert result["flip_steps"].split()[10] == "-"
 
 
 @pytest.mark.parametrize("first,second", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
 def test_bus_error_worst_in_both_orders(tmp_path, first, second):
     print(f"bus errors {first} and {second}")
-    result = figures(Bench(bus_error={(0, 3): first, (0, 40): -second, (2, 7): second}).write(tmp_path))
+    result = figures(Bench(bus_error={(0, 9): first, (0, 40): -second, (2, 7): second}).write(tmp_path))
     assert result["bus_error_g0_mv"] == pytest.approx(max(first, second) * 1e3, rel=1e-3)
     assert result["bus_error_g2_mv"] == pytest.approx(second * 1e3, rel=1e-3)
     assert result["bus_error_g1_mv"] == pytest.approx(0.0, abs=1e-6)
@@ -195,8 +216,8 @@ def test_bus_error_worst_in_both_orders(tmp_path, first, second):
 
 
 def test_group_with_a_missing_firing_fails(tmp_path):
-    print("a group enabled for 80 firings")
-    folder = Bench(firings=80).write(tmp_path)
+    print("a group enabled for one firing fewer than the sweep")
+    folder = Bench(firings=adc_codes.STEPS - 1).write(tmp_path)
     with pytest.raises(adc_codes.WaveError):
         figures(folder)
 

@@ -12,7 +12,9 @@ module alnflash_logic_tb;
     localparam real PERIOD = 5.0;
     localparam real VREFN = 0.55;
     localparam real QUARTER = 0.00625;
-    localparam int GROUP_CYCLES = 4 + 81 * STEP_CYCLES;
+    localparam int FIRST_STEP = 6;
+    localparam int LAST_STEP = 74;
+    localparam int GROUP_CYCLES = 4 + (LAST_STEP - FIRST_STEP + 1) * STEP_CYCLES;
     localparam int SWEEP_CYCLES = 3 * GROUP_CYCLES;
 
     // symbolic schedule entries
@@ -189,13 +191,13 @@ module alnflash_logic_tb;
         reference_ties = 0;
         reference_mask = '0;
         for (int i = 0; i < COMPARATORS; i++) begin
-            reference_flip[i] = 81;
-            for (int step = 0; step <= 80; step++)
+            reference_flip[i] = LAST_STEP + 1;
+            for (int step = FIRST_STEP; step <= LAST_STEP; step++)
                 if (step_level(step) > trip[i]) begin
                     reference_flip[i] = step;
                     break;
                 end
-            usable[i] = reference_flip[i] >= 1 && reference_flip[i] <= 80;
+            usable[i] = reference_flip[i] > FIRST_STEP && reference_flip[i] <= LAST_STEP;
             used[i] = 0;
         end
         for (int k = 1; k <= 15; k++) begin
@@ -317,8 +319,8 @@ module alnflash_logic_tb;
         int errors;
         planned = {};
         for (int g = 0; g < 3; g++) begin
-            repeat (4) planned.push_back(SETTLE);
-            for (int step = 0; step <= 80; step++) begin
+            repeat (4) planned.push_back(8 * FIRST_STEP + SETTLE);
+            for (int step = FIRST_STEP; step <= LAST_STEP; step++) begin
                 repeat (STEP_CYCLES - 1) planned.push_back(8 * step + SETTLE);
                 planned.push_back(8 * step + g);
             end
@@ -357,7 +359,7 @@ module alnflash_logic_tb;
         flip_errors = 0;
         for (int i = 0; i < COMPARATORS; i++) begin
             bit match;
-            if (reference_flip[i] > 80)
+            if (reference_flip[i] > LAST_STEP)
                 match = !dut.engine.flipped[i];
             else
                 match = dut.engine.flipped[i] && dut.engine.flip_step[i] == reference_flip[i];
@@ -653,19 +655,19 @@ module alnflash_logic_tb;
             // invalid comparators
             draw_trips(7.5);
             trip[0] = 0.54;
-            trip[7] = 1.06;
-            trip[22] = step_level(0) - 0.0001;
-            $display("draw with comparators flipping at step 0 and one never");
+            trip[7] = step_level(LAST_STEP) + 0.0001;
+            trip[22] = step_level(FIRST_STEP) - 0.0001;
+            $display("draw with comparators flipping at the first step and one never");
             pulse_recal();
             check_calibration("invalid draw");
             check(!en[0] && !en[7] && !en[22], "invalid comparators stay off");
-            check(dut.engine.flipped[0] && dut.engine.flip_step[0] == 0 && !dut.engine.flipped[7] &&
-                  dut.engine.flipped[22] && dut.engine.flip_step[22] == 0,
-                  "step-0 and never-flipping comparators are recorded as such");
+            check(dut.engine.flipped[0] && dut.engine.flip_step[0] == FIRST_STEP && !dut.engine.flipped[7] &&
+                  dut.engine.flipped[22] && dut.engine.flip_step[22] == FIRST_STEP,
+                  "first-step and never-flipping comparators are recorded as such");
             check_conversion("invalid draw", 0);
 
             // too few valid comparators
-            // Comparator 1 flips at step 0, and no threshold may take it even with none left.
+            // Comparator 1 flips at the first step, and no threshold may take it even with none left.
             for (int i = 0; i < COMPARATORS; i++) trip[i] = (i % 4 == 0) ? 0.6 + i * 0.009 : 1.2;
             trip[1] = 0.54;
             $display("draw with 12 valid comparators");
