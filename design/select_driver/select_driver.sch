@@ -9,111 +9,63 @@ C {opin.sym} -200 20 0 0 {name=p2 lab=line}
 C {opin.sym} -200 40 0 0 {name=p3 lab=lineb}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 0 0 0 {name=MPA l=0.13u w=1u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 0 0 0 {name=MPA l=0.13u w=0.5u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {input inverter of the delay and boost path} 80 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MNA l=0.13u w=0.5u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
+T {small, to keep the logic output's load light} 80 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MNA l=0.13u w=1u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l5 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 460 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {input inverter} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=MPI l=0.13u w=2u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
+T {twice the PMOS, so that nb falls fast on select} 380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=MPD l=0.13u w=12u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 0 0 0 {name=l10 sig_type=std_logic lab=in}
-C {lab_pin.sym} 760 30 0 1 {name=l11 sig_type=std_logic lab=lineb}
+C {lab_pin.sym} 720 0 0 0 {name=l10 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 760 30 0 1 {name=l11 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 760 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {complement: one 24u PMOS gate and wire per unit} 680 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MNI l=0.13u w=1u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=lineb}
-C {lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=in}
+T {charges the line and CB through the pass device in about 0.3 ns} 680 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MND l=0.13u w=2u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1060 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {complement} 980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=MPD l=0.13u w=16u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
+T {discharges the line within about 1 ns of deselect} 980 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=MPI l=0.13u w=4u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 0 0 0 {name=l18 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1360 30 0 1 {name=l19 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1320 0 0 0 {name=l18 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1360 30 0 1 {name=l19 sig_type=std_logic lab=lineb}
 C {lab_pin.sym} 1360 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {charges the line and CB in about 0.3 ns} 1280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 200 0 0 {name=MND l=0.13u w=4u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 170 0 1 {name=l21 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 120 200 0 0 {name=l22 sig_type=std_logic lab=nb}
+T {complement: one 24u PMOS gate and wire per unit} 1280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 200 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 170 0 1 {name=l21 sig_type=std_logic lab=lineb}
+C {lab_pin.sym} 120 200 0 0 {name=l22 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 160 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 160 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {discharges the line on deselect} 80 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 200 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, so lineb falls only once the line is charging} 80 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 200 0 0 {name=MPK l=0.13u w=4u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 200 0 0 {name=l26 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 460 230 0 1 {name=l27 sig_type=std_logic lab=lateb}
+C {lab_pin.sym} 420 200 0 0 {name=l26 sig_type=std_logic lab=lineb}
+C {lab_pin.sym} 460 230 0 1 {name=l27 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 460 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {delay stage, fixed size} 380 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MNS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 170 0 1 {name=l29 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 720 200 0 0 {name=l30 sig_type=std_logic lab=drive}
+T {lifts CB in about 0.2 ns} 380 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MNK l=0.13u w=6u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 170 0 1 {name=l29 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 720 200 0 0 {name=l30 sig_type=std_logic lab=lineb}
 C {lab_pin.sym} 760 230 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 200 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {long: holds the boost until the line is charged} 680 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MPK1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 200 0 0 {name=l34 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1060 230 0 1 {name=l35 sig_type=std_logic lab=kickp}
-C {lab_pin.sym} 1060 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {boost gate: selected and charged} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 200 0 0 {name=MPK2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 170 0 1 {name=l37 sig_type=std_logic lab=kickp}
-C {lab_pin.sym} 1320 200 0 0 {name=l38 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 1360 230 0 1 {name=l39 sig_type=std_logic lab=kickn}
-C {lab_pin.sym} 1360 200 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {boost gate} 1280 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 400 0 0 {name=MNK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 370 0 1 {name=l41 sig_type=std_logic lab=kickn}
-C {lab_pin.sym} 120 400 0 0 {name=l42 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 160 430 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 160 400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {drops the boost at once on deselect} 80 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=MNK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 370 0 1 {name=l45 sig_type=std_logic lab=kickn}
-C {lab_pin.sym} 420 400 0 0 {name=l46 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 460 430 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 400 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {boost gate} 380 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 400 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 370 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 400 0 0 {name=l50 sig_type=std_logic lab=kickn}
-C {lab_pin.sym} 760 430 0 1 {name=l51 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 760 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {boost buffer} 680 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 1 {name=l53 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 1020 400 0 0 {name=l54 sig_type=std_logic lab=kickn}
-C {lab_pin.sym} 1060 430 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {boost buffer} 980 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 400 0 0 {name=MPB2 l=0.13u w=16u ng=1 m=\{mult\} model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 370 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 400 0 0 {name=l58 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 1360 430 0 1 {name=l59 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1360 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {lifts CB in about 0.15 ns} 1280 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 600 0 0 {name=MNB2 l=0.13u w=8u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 570 0 1 {name=l61 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 120 600 0 0 {name=l62 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 160 630 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 160 600 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {deboosts ahead of the discharge} 80 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MNP l=0.13u w=16u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 570 0 1 {name=l65 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 420 600 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 630 0 1 {name=l67 sig_type=std_logic lab=line}
-C {lab_pin.sym} 460 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {pass: turns off once the line rises above VDD less VT, so the boost stays on the line} 380 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 140 800 0 0 {name=CB model=cap_cmim w=12.5u l=12.5u m=\{mult\} spiceprefix=X}
-C {lab_pin.sym} 140 770 0 1 {name=l69 sig_type=std_logic lab=line}
-C {lab_pin.sym} 140 830 0 1 {name=l70 sig_type=std_logic lab=kick}
-T {boost: 0.23 pF a unit against about 70 fF of tile line, lifts it 0.42 to 0.48 V above VDD at tt} 80 850 0 0 0.2 0.2 {}
-T {mult = 1 for a tile line, 16 for a quarter line (21 quarter gates and wire)} 440 850 0 0 0.2 0.2 {}
-C {code_shown.sym} 1040 870 0 0 {name=size only_toplevel=false value=".param mult=1"}
+T {holds CB down while the charging line pulls on it} 680 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MNP l=0.13u w=16u ng=1 m=\{mult\} model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 1 {name=l33 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1020 200 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 230 0 1 {name=l35 sig_type=std_logic lab=line}
+C {lab_pin.sym} 1060 200 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {pass: turns off once the line rises above VDD less VT, so the boost stays on the line} 980 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 740 400 0 0 {name=CB model=cap_cmim w=12u l=12u m=\{mult\} spiceprefix=X}
+C {lab_pin.sym} 740 370 0 1 {name=l37 sig_type=std_logic lab=line}
+C {lab_pin.sym} 740 430 0 1 {name=l38 sig_type=std_logic lab=kick}
+T {boost: 0.22 pF a unit against about 70 fF of tile line, lifts it 0.32 to 0.52 V above VDD from ss_cold to ff_hot} 680 450 0 0 0.2 0.2 {}
+T {mult = 1 for a tile line, 16 for a quarter line (20 quarter gates and wire)} 1040 450 0 0 0.2 0.2 {}
+C {code_shown.sym} 1040 470 0 0 {name=size only_toplevel=false value=".param mult=1"}
