@@ -98,9 +98,9 @@ T {small, the same load on the core output whatever q holds} 1700 40 0 0 0.2 0.2
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 200 0 2 {name=l53 lab=outp}
 C {lab_pin.sym} 1680 200 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 1680 170 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1680 170 0 0 {name=l55 lab=en}
 C {lab_pin.sym} 1680 230 0 0 {name=l56 lab=decide_p}
-T {small, the same load on the core output whatever q holds} 1700 240 0 0 0.2 0.2 {}
+T {fed from en, so decide_p stays low while gated off and M17 never fights the clear} 1700 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=M15 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 400 0 2 {name=l57 lab=outn}
 C {lab_pin.sym} 1680 400 0 0 {name=l58 lab=vss}
@@ -110,7 +110,7 @@ T {matches M13} 1700 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 600 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 600 0 2 {name=l61 lab=outn}
 C {lab_pin.sym} 1680 600 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 1680 570 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 1680 570 0 0 {name=l63 lab=en}
 C {lab_pin.sym} 1680 630 0 0 {name=l64 lab=decide_n}
 T {matches M14} 1700 640 0 0 0.2 0.2 {}
 T {output latch} 2080 -120 0 0 0 0.3 0.3 {}
@@ -118,65 +118,54 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2180 0 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 mode
 C {lab_pin.sym} 2160 0 0 2 {name=l65 lab=decide_p}
 C {lab_pin.sym} 2200 0 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 2200 -30 0 0 {name=l67 lab=qb}
-C {lab_pin.sym} 2200 30 0 0 {name=l68 lab=set_source}
-T {sets q, beats the keeper M22} 2220 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 30 0 0 {name=l68 lab=vss}
+T {sets q, beats the keeper M21} 2220 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 200 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 200 0 2 {name=l69 lab=en}
+C {lab_pin.sym} 2160 200 0 2 {name=l69 lab=decide_n}
 C {lab_pin.sym} 2200 200 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 2200 170 0 0 {name=l71 lab=set_source}
+C {lab_pin.sym} 2200 170 0 0 {name=l71 lab=q}
 C {lab_pin.sym} 2200 230 0 0 {name=l72 lab=vss}
-T {opens the set path while gated off, so M24 never fights M17} 2220 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 400 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 400 0 2 {name=l73 lab=decide_n}
-C {lab_pin.sym} 2200 400 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 2200 370 0 0 {name=l75 lab=q}
-C {lab_pin.sym} 2200 430 0 0 {name=l76 lab=vss}
-T {clears q, beats the keeper M20} 2220 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 600 0 0 {name=M20 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clears q, beats the keeper M19} 2220 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 400 0 0 {name=M19 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2160 400 0 2 {name=l73 lab=qb}
+C {lab_pin.sym} 2200 400 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 2200 370 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 2200 430 0 0 {name=l76 lab=q}
+T {keeper, weak against M18 and M25} 2220 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 600 0 0 {name=M20 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 600 0 2 {name=l77 lab=qb}
-C {lab_pin.sym} 2200 600 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} 2200 570 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 2200 630 0 0 {name=l80 lab=q}
-T {keeper, weak against M19} 2220 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 800 0 0 {name=M21 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 800 0 2 {name=l81 lab=qb}
-C {lab_pin.sym} 2200 800 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 2200 770 0 0 {name=l83 lab=q}
-C {lab_pin.sym} 2200 830 0 0 {name=l84 lab=vss}
-T {keeper, matches M23} 2220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1000 0 0 {name=M22 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 600 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 2200 570 0 0 {name=l79 lab=q}
+C {lab_pin.sym} 2200 630 0 0 {name=l80 lab=vss}
+T {keeper, narrow and long, holds q low while gated off} 2220 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 800 0 0 {name=M21 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2160 800 0 2 {name=l81 lab=q}
+C {lab_pin.sym} 2200 800 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 2200 770 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 2200 830 0 0 {name=l84 lab=qb}
+T {keeper, weak against M17} 2220 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1000 0 0 {name=M22 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 1000 0 2 {name=l85 lab=q}
-C {lab_pin.sym} 2200 1000 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 2200 970 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 2200 1030 0 0 {name=l88 lab=qb}
-T {keeper, weak against M17 and M18} 2220 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1200 0 0 {name=M23 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 1200 0 2 {name=l89 lab=q}
-C {lab_pin.sym} 2200 1200 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 2200 1170 0 0 {name=l91 lab=qb}
-C {lab_pin.sym} 2200 1230 0 0 {name=l92 lab=vss}
-T {keeper, weak against M24} 2220 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1400 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2160 1400 0 2 {name=l93 lab=en}
-C {lab_pin.sym} 2200 1400 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 2200 1370 0 0 {name=l95 lab=clear_p}
-C {lab_pin.sym} 2200 1430 0 0 {name=l96 lab=qb}
-T {holds qb high and q low while gated off and clk is high} 2220 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1600 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2160 1600 0 2 {name=l97 lab=clkb}
-C {lab_pin.sym} 2200 1600 0 0 {name=l98 lab=vdd}
-C {lab_pin.sym} 2200 1570 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 2200 1630 0 0 {name=l100 lab=clear_p}
-T {clears only in the high phase, so the last decision lasts until the logic takes it} 2220 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1800 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 1800 0 2 {name=l101 lab=clk}
-C {lab_pin.sym} 2200 1800 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 2200 1770 0 0 {name=l103 lab=clkb}
-C {lab_pin.sym} 2200 1830 0 0 {name=l104 lab=vss}
-T {minimum, drives one gate} 2220 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 2000 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2160 2000 0 2 {name=l105 lab=clk}
-C {lab_pin.sym} 2200 2000 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 2200 1970 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 2200 2030 0 0 {name=l108 lab=clkb}
-T {minimum, drives one gate} 2220 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 1000 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 2200 970 0 0 {name=l87 lab=qb}
+C {lab_pin.sym} 2200 1030 0 0 {name=l88 lab=vss}
+T {keeper, matches M20} 2220 1040 0 0 0.2 0.2 {}
+T {gated-off clear} 2600 -120 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 0 0 2 {name=l89 lab=en}
+C {lab_pin.sym} 2720 0 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 2720 -30 0 0 {name=l91 lab=clk}
+C {lab_pin.sym} 2720 30 0 0 {name=l92 lab=clear}
+T {small, passes clk while gated off, so q is cleared only in the high phase} 2740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 200 0 2 {name=l93 lab=en}
+C {lab_pin.sym} 2720 200 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 2720 170 0 0 {name=l95 lab=clear}
+C {lab_pin.sym} 2720 230 0 0 {name=l96 lab=vss}
+T {minimum, holds clear low while enabled} 2740 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 400 0 2 {name=l97 lab=clear}
+C {lab_pin.sym} 2720 400 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 2720 370 0 0 {name=l99 lab=q}
+C {lab_pin.sym} 2720 430 0 0 {name=l100 lab=vss}
+T {clears q and its line early in the high phase, beats the keeper M19} 2740 440 0 0 0.2 0.2 {}
