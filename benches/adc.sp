@@ -13,7 +13,7 @@ alnflash whole ADC: power-up, calibration, ramp and code centres
 .param vdd=1.2 vrefp=1.05 vrefn=0.55
 .param tper=5n tedge0=100n tramp=100n trise=100p
 * first sampling edge of the stimulus, in clock periods from tedge0
-.param nstim=335
+.param nstim=299
 .param tstim={tedge0+nstim*tper}
 .param vcal=0.8
 .param tstop={tstim+52*tper}
@@ -79,13 +79,17 @@ ccaldone cal_done 0 10f
 .save v(xadc.xcore.xarray.xtile20.t2) v(xadc.xcore.xarray.xtile20.t3) v(refp)
 .save i(vvdda) i(vvddclk) i(vvrefp) i(vvrefn)
 
-.tran 0.25n {tstop} 0 1n
+* step cap
+* Keep the step at 100 ps or less. The kit's PSP103 devices have no voltage limiting, so a
+* longer step taken as a latch regenerates can put a node at kilovolts in the first Newton
+* iterate. The model then returns NaN, every retry starts from it, and the run stops with
+* 'timestep too small'.
+.tran 0.25n {tstop} 0 100p
 
 * solver settings for the long run
-* ngspice cuts the truncation-error factor to 1 in a deck with XSPICE devices. A factor of 20
-* cuts the time points a cycle, and the comparator bench shows what it does to a trip. The
-* relative tolerance stays at its default, and the factor stays at 20: looser settings made
-* the run stop with 'timestep too small'.
+* ngspice cuts the truncation-error factor to 1 in a deck with XSPICE devices. With the step
+* capped, a factor of 20 only trims the points near edges; the solver slice in the run table
+* shows what it does to the bus and the decisions.
 .option xtrtol=20
 
 * analog power over the conversion, with unselected comparators off
