@@ -35,13 +35,17 @@ XRtap tap_source tap 0 rppd w=1u l=2.1u m=1 b=0
 XCtap tap 0 cap_cmim w=25.8u l=25.8u
 
 * device under test and its loads
-Xdut bus tap cclk en q qb vdd_dut 0 comparator
+* The clock and enable pins are read through zero-volt sources, because the cell draws
+* part of its charge from them (en feeds the output buffers, clk the gated-off clear).
+Vclock_pin cclk clock_pin 0
+Venable_pin en enable_pin 0
+Xdut bus tap clock_pin enable_pin q qb vdd_dut 0 comparator
 Xload_q d_dummy q vdda 0 sg13g2_inv_1
 Xload_qb d qb vdda 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(cclk) v(q) v(qb) v(bus) v(tap) v(vdda) i(Vcomparator)
+save v(cclk) v(q) v(qb) v(bus) v(tap) v(vdda) i(Vcomparator) i(Vclock_pin) i(Venable_pin)
 
 * input-referred offset by binary search on the bus, tap held at cm
 * The search runs first, so that the decisions below are taken about the cell's own trip and
@@ -101,11 +105,22 @@ let decision_pos_ns=(max(q_pos,qb_pos)-clock_pos)*1e9
 let decision_neg_ns=(max(q_neg,qb_neg)-clock_neg)*1e9
 let decision_ns=max(decision_pos_ns,decision_neg_ns)
 
-* energy per cycle, enabled and gated off
+* energy per cycle, enabled and gated off, from the supply and the enable pin
 meas tran charge_on integ i(Vcomparator) from=5n to=15n
 meas tran charge_off integ i(Vcomparator) from=25n to=35n
-let energy_fj=-charge_on*supply/2*1e15
-let gated_fj=-charge_off*supply/2*1e15
+meas tran enable_on integ i(Venable_pin) from=5n to=15n
+meas tran enable_off integ i(Venable_pin) from=25n to=35n
+
+* charge drawn from the clock pin per cycle, rising edges only
+let clock_drawn=i(Vclock_pin)*(i(Vclock_pin) gt 0)
+meas tran clock_on integ clock_drawn from=5n to=15n
+meas tran clock_off integ clock_drawn from=25n to=35n
+let clock_fj=clock_on*supply/2*1e15
+let clock_gated_fj=clock_off*supply/2*1e15
+
+* gate and comparator together: supply, enable and clock pins
+let energy_fj=(enable_on-charge_on+clock_on)*supply/2*1e15
+let gated_fj=(enable_off-charge_off+clock_off)*supply/2*1e15
 
 * kick on the held bus and on the tap, deepest point of the high phase
 * A slow cell is still pulling the bus down well after its decision, so the whole phase is read.
@@ -127,7 +142,7 @@ meas tran gated_q_max max v(q) from=23n to=35n
 meas tran gated_qb_min min v(qb) from=23n to=35n
 let gated_low=(gated_q_max lt 0.1*supply) and (gated_qb_min gt 0.9*supply)
 
-print decision_ns decision_pos_ns decision_neg_ns energy_fj gated_fj kick_bus_mv kick_tap_mv last_held gated_low
+print decision_ns decision_pos_ns decision_neg_ns energy_fj gated_fj clock_fj clock_gated_fj kick_bus_mv kick_tap_mv last_held gated_low
 
 * power-up with en low: supply ramped from 0 V in 100 ns, clock running
 echo "comparator: power-up with the gate off"
@@ -162,16 +177,19 @@ let memory_errors=(memory_0 lt threshold) + (memory_1 gt threshold) + (memory_2 
 print memory_errors
 
 * trip under the whole-ADC run's solver settings
-* A fine search about the trip is made with the default truncation-error factor and then
-* with the adc bench's, and the two trips are compared. The option is set after each reset,
-* which would otherwise restore the deck's own, and the step may grow to 1 ns as in the adc
-* bench, so that the truncation error sets it.
+* A fine search about the trip is made with the default truncation-error factor and a 10 ps
+* step cap, then with the adc bench's factor and cap, and the two trips are compared. The
+* option is set after each reset, which would otherwise restore the deck's own.
 echo "comparator: trip under the adc bench's solver settings"
 alterparam memory=0
 alterparam gate_time=18.7n
 alterparam overdrive=0
 set solver=0
 foreach factor 7 20
+  set cap=100p
+  if $factor = 7
+    set cap=10p
+  end
   let fine_low = $trip - 1e-3
   let fine_high = $trip + 1e-3
   set fine_low="$&fine_low"
@@ -182,7 +200,7 @@ foreach factor 7 20
     alterparam offset_try=$middle
     reset
     option trtol=$factor
-    tran 10p 4n 0 1n
+    tran 10p 4n 0 $cap
     meas tran supply_fine find v(vdda) at=1n
     meas tran q_fine find v(q) at=3.8n
     if q_fine > supply_fine/2
