@@ -36,10 +36,13 @@ adc: deps all
 	signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0 --out $(BUILD)/adc-main
 	@cat $(BUILD)/adc-main/spec/adc_full/*/post.log
 
-# one comparator's trip under the calibration and the conversion pattern, typical, by hand
+# one comparator's trip under the calibration and the conversion pattern, on two cores
 trip-shift: all
-	signoff sim signoff/alnflash.toml trip_shift --corner tt --samples 0 --out $(BUILD)/trip-shift
-	@grep -h -E '^(calibration_offset|trip_shift)' $(BUILD)/trip-shift/spec/trip_shift/*/run.log
+	signoff sim signoff/alnflash.toml trip_shift -j 2 --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/trip-shift
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "== trip_shift $$corner"; \
+	  grep -h -E '^(calibration_offset|trip_shift)_' $(BUILD)/trip-shift/spec/trip_shift/$$corner/run.log; \
+	done
 
 # sign off every configuration, then list what is still open
 signoff: all

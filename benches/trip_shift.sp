@@ -286,7 +286,9 @@ xdtest dtestcap dtest vdda 0 sg13g2_inv_1
 vvin vin_src 0 0.625
 rvin vin_src vin 50
 
-.tran 0.25n {tstop} 0 1n
+* Cap the step at 100 ps: with 1 ns the ff_hot run stopped at a decision with 'timestep
+* too small', and the kick's edge is too fast for a 1 ns step to follow.
+.tran 0.25n {tstop} 0 100p
 
 .csparam tper={tper} tedge0={tedge0} nsettle={nsettle} nsteps={nsteps} span={span} vdd={vdd}
 .control
@@ -396,17 +398,30 @@ while phase < 6
   resume
 end
 
-* shift of the input-referred trip, calibration less conversion, at each threshold
-* The row takes its size, and the sign is printed beside it.
+* trip less tap in calibration, and calibration less conversion, at each level
+* Each worst figure keeps the sign of the level where its size is largest.
+let levels = vector(3)
+let levels[0] = 625
+let levels[1] = 800
+let levels[2] = 975
+let calibration_offset_mv = 0
+let trip_shift_mv = 0
 let k = 0
 while k < 3
+  let level = levels[k]
   let offset_mv = -1e3*trips[2*k]
   let shift_mv = 1e3*(trips[2*k+1] - trips[2*k])
-  let size_mv = abs(shift_mv)
-  echo "calibration_offset_mv = $&offset_mv"
-  echo "trip_shift: calibration less conversion $&shift_mv mV"
-  echo "trip_shift_mv = $&size_mv"
+  echo "calibration_offset_{$&level}_mv = $&offset_mv"
+  echo "trip_shift_{$&level}_mv = $&shift_mv"
+  if abs(offset_mv) > abs(calibration_offset_mv)
+    let calibration_offset_mv = offset_mv
+  end
+  if abs(shift_mv) > abs(trip_shift_mv)
+    let trip_shift_mv = shift_mv
+  end
   let k = k + 1
 end
+echo "calibration_offset_mv = $&calibration_offset_mv"
+echo "trip_shift_mv = $&trip_shift_mv"
 .endc
 .end

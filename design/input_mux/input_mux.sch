@@ -69,7 +69,13 @@ C {capa.sym} 1340 200 0 0 {name=C2 m=1 value=120f footprint=1206 device="ceramic
 C {lab_pin.sym} 1340 170 0 0 {name=l35 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 1340 230 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {bus wire estimate: 600 um of Metal2 at 0.2 fF/um} 1280 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 200 0 0 {name=C3 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1640 170 0 0 {name=l90 sig_type=std_logic lab=cclk}
-C {lab_pin.sym} 1640 230 0 0 {name=l91 sig_type=std_logic lab=bus}
-T {11 fF kick compensation: as cclk rises it returns the inversion charge that the 15 firing input pairs draw from the held bus, about 16 mV of common trip shift at tt} 1580 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 200 0 0 {name=MNKICK l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 170 0 1 {name=l90 sig_type=std_logic lab=cclk}
+C {lab_pin.sym} 1620 200 0 0 {name=l91 sig_type=std_logic lab=bus}
+C {lab_pin.sym} 1660 230 0 1 {name=l92 sig_type=std_logic lab=cclk}
+C {lab_pin.sym} 1660 200 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {kick compensation at the input devices' length, so its inverted charge follows the bus less the threshold as theirs does. It returns that charge as cclk rises, ahead of the draw, so it is 2 um and not the 21 um of 15 input devices, sized with C3 for the least worst trip shift over the three corners} 1580 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 200 0 0 {name=C3 model=cap_cmim w=2.24u l=2.24u m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 170 0 0 {name=l94 sig_type=std_logic lab=cclk}
+C {lab_pin.sym} 1940 230 0 0 {name=l95 sig_type=std_logic lab=bus}
+T {7.5 fF fixed part of the kick compensation, sized with MNKICK} 1880 250 0 0 0.2 0.2 {}
