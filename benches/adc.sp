@@ -80,11 +80,11 @@ ccaldone cal_done 0 10f
 .save i(vvdda) i(vvddclk) i(vvrefp) i(vvrefn)
 
 * step cap
-* Keep the step at 100 ps or less. The kit's PSP103 devices have no voltage limiting, so a
-* longer step taken as a latch regenerates can put a node at kilovolts in the first Newton
-* iterate. The model then returns NaN, every retry starts from it, and the run stops with
-* 'timestep too small'.
-.tran 0.25n {tstop} 0 100p
+* The kit's PSP103 devices have no voltage limiting, so a long step taken as a latch
+* regenerates can put a node at kilovolts in the first Newton iterate. The model then
+* returns NaN, every retry starts from it, and the run stops with 'timestep too small'. One
+* of twelve runs still stopped that way with a 100 ps cap, so the cap is 50 ps.
+.tran 0.25n {tstop} 0 50p
 
 * solver settings for the long run
 * ngspice cuts the truncation-error factor to 1 in a deck with XSPICE devices. With the step

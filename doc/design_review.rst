@@ -26,9 +26,10 @@ Findings on the first plan
      - One sampling switch, shared by both modes, holds the bus from before the comparators
        fire until after they reset. Exactly 15 comparators fire in both modes.
      - The trip_shift bench (``make trip-shift``, by hand, not in CI) finds one
-       comparator's trip in both modes at 0.625, 0.8 and 0.975 V. At tt on nominal
-       devices the shift was 0.125, 0.3125 and 0.0625 mV. Two groups, firing patterns,
-       the other corners and a project row are later work, listed in ``signoff/pending``.
+       comparator's trip in both modes at 0.625, 0.8 and 0.975 V at tt, ss_cold and
+       ff_hot on nominal devices. The shift between the modes was within 0.75 mV at tt,
+       2.5 mV at ss_cold and 2.1 mV at ff_hot. Two groups, firing patterns and a project
+       row are later work, listed in ``signoff/pending``.
    * - DR2
      - Groups decided after different histories on a slow DAC node, so recorded trips
        depended on the group by 1 to 6 mV.
@@ -142,11 +143,9 @@ Findings on the second revision
      - major
      - Revision 2's schedule, the supply connected, a 27-device comparator with a plain
        gate, a shorter clock tree and power-on reset, and a truncation-error factor of 20.
-     - The run table gives the CPU time of each adc run, about 41 minutes at tt against
-       the plan's 20 before the select drivers and about 52 with them. The comparator
-       bench prints solver_trip_mv (row comparator_solver_trip, pending at 0.70 mV).
-       Looser settings and Gear integration stopped the run, and with the select drivers
-       five of six runs stop (see the note on 'timestep too small').
+     - The run table gives the CPU time of each adc run. The comparator bench prints
+       solver_trip_mv against a 10 ps cap and the default factor (row
+       comparator_solver_trip, met since the step cap of DR24).
    * - DR14
      - Comparator offset sigma about 10 mV against 7.5 mV.
      - major
@@ -181,13 +180,15 @@ Findings on the second revision
    * - DR19
      - The run budget did not close.
      - major
-     - The 45-comparator schedule of 255 sweep cycles.
+     - The 45-comparator schedule, with the third revision's sweep of steps 6 to 74 in 219
+       cycles.
      - The run table.
    * - DR20
      - The calibration-bias budget was overspent by its own targets.
      - major
      - 0.5 mV split into pedestal difference, DAC residual and firing pattern.
-     - Later work. The aperture bench prints both pedestals of today's path.
+     - Later work. The aperture bench prints both modes' pedestals with their real source
+       impedances (row pedestal_difference, pending).
    * - DR21
      - The bootstrapped VIN leg overstresses its oxide on a large step.
      - minor
@@ -206,3 +207,87 @@ Findings on the second revision
      - major
      - A tap moves at most 0.1 mV for one firing comparator, or a refinement pass.
      - Later work, with the trip_shift bench's one- and two-firing cases.
+
+Findings on the third revision
+------------------------------
+
+DR24 to DR28 come from six whole-ADC runs of the second revision at three corners on two
+draws and from the aperture bench. DR29 to DR33 come from a reading of the third revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR24
+     - A Newton solve that diverged at a latch decision after a 355 ps step left NaN in
+       every retry, and five of six adc runs stopped with 'timestep too small'.
+     - critical
+     - The adc bench caps its step at 100 ps.
+     - The six adc runs at three corners on two draws, run by hand twice on this tree and
+       once in CI on two CPUs, all ended (run table).
+   * - DR25
+     - The held bus swings by about 100 mV while the comparators decide, so trips sat up to
+       12 mV from their taps on nominal devices and 14 mV on average with mismatch.
+     - major
+     - A kick compensation that tracks the level. An NMOS capacitor on the bus, driven from
+       cclk, with a small fixed capacitor replaces the fixed 11 fF.
+     - ``make trip-shift`` (three levels, three corners, nominal): worst trip less tap
+       7.2 mV at ss_cold against 12.0 before and 3 mV planned. The adc bench prints
+       trip_mean_mv, trip_spread_mv and each tap's mean shift (rows trip_mean and
+       trip_spread, pending). Three attempts are recorded in the notes on the kick
+       compensation.
+   * - DR26
+     - The DAC mode's pedestal was not measured, and the two modes' pedestals differ with
+       level.
+     - major
+     - Matched bootstrapped legs, later work.
+     - The aperture bench prints both modes' pedestals at three levels with their real
+       source impedances (row pedestal_difference, pending: 2.2 to 4.0 mV against 0.2).
+   * - DR27
+     - The six adc runs would take about 120 minutes on two CPUs.
+     - major
+     - The step cap, the 6-to-74 sweep, and fewer devices: a 9-transistor select driver and
+       a 25-transistor comparator take the whole ADC from 2157 MOSFETs to 1867.
+     - The run table gives each adc run's CPU minutes and the CI time on two CPUs.
+   * - DR28
+     - The first-cut input path's delay spread costs 7.7 dB at ss_cold.
+     - major
+     - The bootstrapped legs, later work.
+     - The aperture bench (row aperture_spread, pending).
+   * - DR29
+     - A separate agreement bench would add a second transistor calibration on two draws.
+     - critical
+     - The agreement row reads adc.trip_error_lsb from the adc bench's own calibration.
+     - The locked row reads the adc bench. The figure needs the model and stays pending.
+   * - DR30
+     - The run budget did not close from the measured rates.
+     - major
+     - Measure a slice before freezing the schedule, and aim at the kick so that neither
+       fallback is needed.
+     - Slices of 650 ns at ss_cold with each solver setting, and every adc run, in the run
+       table. Neither fallback is built.
+   * - DR31
+     - The step cap was shown on one deck only, and the solver row on the comparator bench
+       only.
+     - major
+     - Every CI deck ends with the cap, and the solver effect is shown on a whole-ADC slice.
+     - The comparator bench compares its trip at the adc bench's settings with a 10 ps cap
+       and the default factor (row comparator_solver_trip, met). A 20-cycle slice of the
+       sweep at tt is compared with the same slice at a 10 ps cap (run table).
+   * - DR32
+     - A per-tap mean of three trips cannot be held to 3 mV with mismatch.
+     - major
+     - 3 mV holds on nominal devices at three levels, and with mismatch only the mean over
+       all recorded trips is held to 3 mV.
+     - The trip_shift bench, and the adc bench's trip_mean_mv (row trip_mean).
+   * - DR33
+     - A recorded spread above 7.5 mV breaks the budgets and the agreement row.
+     - major
+     - The recorded spread, quantisation taken out, at most 7.5 mV.
+     - The adc bench's trip_spread_mv (row trip_spread, pending). The per-comparator
+       difference against a characterisation alone waits for the model.

@@ -58,3 +58,18 @@ one logic input (the inverted decision of comparator 9) was crossing the upper t
 of its input bridge, and a copy of that deck with a single bridge threshold ran through
 the stop, as did one with 50 ps bridge delays. The sample-2 ss_cold deck with the single
 threshold stopped at the same 596 ns, so the bridges are not the whole cause either.
+
+Cause and fix
+-------------
+
+An ngspice build instrumented at the Newton loop showed the cause on the stopped ss_cold
+deck (sample 2, 596 ns): a 355 ps step taken just as a StrongARM latch regenerated. The
+kit's PSP103 devices have no voltage limiting, so the first iterate put a latch node at
+-21 kV, the model returned NaN a few iterations later, and every smaller step was retried
+from that NaN solution. The truncation-error factor let the step grow that large, which is
+why looser factors moved the stops and no tolerance removed them.
+
+The adc bench now caps its step at 100 ps (the ``.tran`` maximum step) and keeps the factor
+of 20. Every adc run since has ended: twelve hand runs of this tree at tt, ss_cold and
+ff_hot on both CI draws, and the six runs of CI on two CPUs (run table). The trip_shift
+bench takes the same cap, after a 1 ns cap stopped one of its ff_hot runs at 106 ns.
