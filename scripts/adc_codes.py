@@ -20,7 +20,6 @@ VREFN = 0.55
 RAMP_SAMPLES = 32
 CENTRE_SAMPLES = 16
 CODE_LATENCY = 3
-FIRING_DELAY = 0.5e-9
 READ_BEFORE_CAPTURE = 0.2e-9
 SCHEDULE = ("clock_period_s", "first_edge_s", "stimulus_edge", "run_end_s", "supply_ramp_s")
 SUPPLIES = ("i(vvdda)", "i(vvddclk)", "i(vvrefp)", "i(vvrefn)")
@@ -216,18 +215,23 @@ def trip_shifts(flips):
 def capture_margin(wave, schedule, vdd, start):
     """Least time between a decision settling and the rising clock edge that captures it.
 
-    No comparator can fire before its clock, which follows the pin edge by more than
-    FIRING_DELAY, so a crossing less than that after an edge belongs to the previous firing
-    and gives a negative margin.
+    A decision belongs to the last rising edge of the comparator clock before it, and the
+    logic captures it on the next rising edge of the clock pin after that.
     """
-    period, edge0 = schedule["clock_period_s"], schedule["first_edge_s"]
+    fired = np.array(crossings(wave, "xadc.xcore.cclk", vdd / 2, rising=True))
+    captures = np.array(crossings(wave, "clk", vdd / 2, rising=True))
+    if len(fired) == 0 or len(captures) == 0:
+        raise WaveError("no rising edge of the comparator clock or the clock pin")
     least = None
     for index in range(COMPARATORS):
         for time in crossings(wave, f"xadc.d{index}", vdd / 2):
-            if time < start:
+            if time < start or time < fired[0]:
                 continue
-            fired = edge0 + np.floor((time - edge0 - FIRING_DELAY) / period) * period
-            margin = fired + period - time
+            launch = fired[np.searchsorted(fired, time, side="right") - 1]
+            later = captures[captures > launch]
+            if len(later) == 0:
+                continue
+            margin = later[0] - time
             least = margin if least is None else min(least, margin)
     return least
 
