@@ -56,7 +56,7 @@ ccode3 code3 0 10f
 ccaldone cal_done 0 10f
 
 .save v(code0) v(code1) v(code2) v(code3) v(cal_done) v(vin) v(clk)
-.save v(xadc.por_n) v(xadc.cal) v(xadc.s0) v(xadc.en0) v(xadc.en1) v(xadc.en2) v(xadc.xcore.bus) v(xadc.xcore.dac) v(xadc.xcore.cclk)
+.save v(xadc.por_n) v(xadc.cal) v(xadc.s0) v(xadc.en0) v(xadc.en1) v(xadc.en2) v(xadc.xcore.bus) v(xadc.xcore.dac)
 .save v(xadc.d0) v(xadc.d1) v(xadc.d2) v(xadc.d3) v(xadc.d4) v(xadc.d5) v(xadc.d6) v(xadc.d7)
 .save v(xadc.d8) v(xadc.d9) v(xadc.d10) v(xadc.d11) v(xadc.d12) v(xadc.d13) v(xadc.d14) v(xadc.d15)
 .save v(xadc.d16) v(xadc.d17) v(xadc.d18) v(xadc.d19) v(xadc.d20) v(xadc.d21) v(xadc.d22) v(xadc.d23)
@@ -120,7 +120,7 @@ wrdata adc_supply.txt i(vvdda) i(vvddclk) i(vvrefp) i(vvrefn)
 
 * logic levels and analog nodes on a 0.25 ns grid
 linearize
-wrdata adc_wave.txt v(code0) v(code1) v(code2) v(code3) v(cal_done) v(vin) v(clk) v(xadc.por_n) v(xadc.cal) v(xadc.s0) v(xadc.en0) v(xadc.en1) v(xadc.en2) v(xadc.xcore.bus) v(xadc.xcore.dac) v(xadc.xcore.cclk) v(xadc.d0) v(xadc.d1) v(xadc.d2) v(xadc.d3) v(xadc.d4) v(xadc.d5) v(xadc.d6) v(xadc.d7) v(xadc.d8) v(xadc.d9) v(xadc.d10) v(xadc.d11) v(xadc.d12) v(xadc.d13) v(xadc.d14) v(xadc.d15) v(xadc.d16) v(xadc.d17) v(xadc.d18) v(xadc.d19) v(xadc.d20) v(xadc.d21) v(xadc.d22) v(xadc.d23) v(xadc.d24) v(xadc.d25) v(xadc.d26) v(xadc.d27) v(xadc.d28) v(xadc.d29) v(xadc.d30) v(xadc.d31) v(xadc.d32) v(xadc.d33) v(xadc.d34) v(xadc.d35) v(xadc.d36) v(xadc.d37) v(xadc.d38) v(xadc.d39) v(xadc.d40) v(xadc.d41) v(xadc.d42) v(xadc.d43) v(xadc.d44) v(refn) v(xadc.xcore.xarray.xtile1.t1) v(xadc.xcore.xarray.xtile1.t2) v(xadc.xcore.xarray.xtile1.t3) v(xadc.xcore.xarray.t4) v(xadc.xcore.xarray.xtile2.t1) v(xadc.xcore.xarray.xtile2.t2) v(xadc.xcore.xarray.xtile2.t3) v(xadc.xcore.xarray.t8) v(xadc.xcore.xarray.xtile3.t1) v(xadc.xcore.xarray.xtile3.t2) v(xadc.xcore.xarray.xtile3.t3) v(xadc.xcore.xarray.t12) v(xadc.xcore.xarray.xtile4.t1) v(xadc.xcore.xarray.xtile4.t2) v(xadc.xcore.xarray.xtile4.t3) v(xadc.xcore.xarray.t16) v(xadc.xcore.xarray.xtile5.t1) v(xadc.xcore.xarray.xtile5.t2) v(xadc.xcore.xarray.xtile5.t3) v(xadc.xcore.xarray.t20) v(xadc.xcore.xarray.xtile6.t1) v(xadc.xcore.xarray.xtile6.t2) v(xadc.xcore.xarray.xtile6.t3) v(xadc.xcore.xarray.t24) v(xadc.xcore.xarray.xtile7.t1) v(xadc.xcore.xarray.xtile7.t2) v(xadc.xcore.xarray.xtile7.t3) v(xadc.xcore.xarray.t28) v(xadc.xcore.xarray.xtile8.t1) v(xadc.xcore.xarray.xtile8.t2) v(xadc.xcore.xarray.xtile8.t3) v(xadc.xcore.xarray.t32) v(xadc.xcore.xarray.xtile9.t1) v(xadc.xcore.xarray.xtile9.t2) v(xadc.xcore.xarray.xtile9.t3) v(xadc.xcore.xarray.t36) v(xadc.xcore.xarray.xtile10.t1) v(xadc.xcore.xarray.xtile10.t2) v(xadc.xcore.xarray.xtile10.t3) v(xadc.xcore.xarray.t40) v(xadc.xcore.xarray.xtile11.t1) v(xadc.xcore.xarray.xtile11.t2) v(xadc.xcore.xarray.xtile11.t3) v(xadc.xcore.xarray.t44) v(xadc.xcore.xarray.xtile12.t1) v(xadc.xcore.xarray.xtile12.t2) v(xadc.xcore.xarray.xtile12.t3) v(xadc.xcore.xarray.t48) v(xadc.xcore.xarray.xtile13.t1) v(xadc.xcore.xarray.xtile13.t2) v(xadc.xcore.xarray.xtile13.t3) v(xadc.xcore.xarray.t52) v(xadc.xcore.xarray.xtile14.t1) v(xadc.xcore.xarray.xtile14.t2) v(xadc.xcore.xarray.xtile14.t3) v(xadc.xcore.xarray.t56) v(xadc.xcore.xarray.xtile15.t1) v(xadc.xcore.xarray.xtile15.t2) v(xadc.xcore.xarray.xtile15.t3) v(xadc.xcore.xarray.t60) v(xadc.xcore.xarray.xtile16.t1) v(xadc.xcore.xarray.xtile16.t2) v(xadc.xcore.xarray.xtile16.t3) v(xadc.xcore.xarray.t64) v(xadc.xcore.xarray.xtile17.t1) v(xadc.xcore.xarray.xtile17.t2) v(xadc.xcore.xarray.xtile17.t3) v(xadc.xcore.xarray.t68) v(xadc.xcore.xarray.xtile18.t1) v(xadc.xcore.xarray.xtile18.t2) v(xadc.xcore.xarray.xtile18.t3) v(xadc.xcore.xarray.t72) v(xadc.xcore.xarray.xtile19.t1) v(xadc.xcore.xarray.xtile19.t2) v(xadc.xcore.xarray.xtile19.t3) v(xadc.xcore.xarray.t76) v(xadc.xcore.xarray.xtile20.t1) v(xadc.xcore.xarray.xtile20.t2) v(xadc.xcore.xarray.xtile20.t3) v(refp)
+wrdata adc_wave.txt v(code0) v(code1) v(code2) v(code3) v(cal_done) v(vin) v(clk) v(xadc.por_n) v(xadc.cal) v(xadc.s0) v(xadc.en0) v(xadc.en1) v(xadc.en2) v(xadc.xcore.bus) v(xadc.xcore.dac) v(xadc.d0) v(xadc.d1) v(xadc.d2) v(xadc.d3) v(xadc.d4) v(xadc.d5) v(xadc.d6) v(xadc.d7) v(xadc.d8) v(xadc.d9) v(xadc.d10) v(xadc.d11) v(xadc.d12) v(xadc.d13) v(xadc.d14) v(xadc.d15) v(xadc.d16) v(xadc.d17) v(xadc.d18) v(xadc.d19) v(xadc.d20) v(xadc.d21) v(xadc.d22) v(xadc.d23) v(xadc.d24) v(xadc.d25) v(xadc.d26) v(xadc.d27) v(xadc.d28) v(xadc.d29) v(xadc.d30) v(xadc.d31) v(xadc.d32) v(xadc.d33) v(xadc.d34) v(xadc.d35) v(xadc.d36) v(xadc.d37) v(xadc.d38) v(xadc.d39) v(xadc.d40) v(xadc.d41) v(xadc.d42) v(xadc.d43) v(xadc.d44) v(refn) v(xadc.xcore.xarray.xtile1.t1) v(xadc.xcore.xarray.xtile1.t2) v(xadc.xcore.xarray.xtile1.t3) v(xadc.xcore.xarray.t4) v(xadc.xcore.xarray.xtile2.t1) v(xadc.xcore.xarray.xtile2.t2) v(xadc.xcore.xarray.xtile2.t3) v(xadc.xcore.xarray.t8) v(xadc.xcore.xarray.xtile3.t1) v(xadc.xcore.xarray.xtile3.t2) v(xadc.xcore.xarray.xtile3.t3) v(xadc.xcore.xarray.t12) v(xadc.xcore.xarray.xtile4.t1) v(xadc.xcore.xarray.xtile4.t2) v(xadc.xcore.xarray.xtile4.t3) v(xadc.xcore.xarray.t16) v(xadc.xcore.xarray.xtile5.t1) v(xadc.xcore.xarray.xtile5.t2) v(xadc.xcore.xarray.xtile5.t3) v(xadc.xcore.xarray.t20) v(xadc.xcore.xarray.xtile6.t1) v(xadc.xcore.xarray.xtile6.t2) v(xadc.xcore.xarray.xtile6.t3) v(xadc.xcore.xarray.t24) v(xadc.xcore.xarray.xtile7.t1) v(xadc.xcore.xarray.xtile7.t2) v(xadc.xcore.xarray.xtile7.t3) v(xadc.xcore.xarray.t28) v(xadc.xcore.xarray.xtile8.t1) v(xadc.xcore.xarray.xtile8.t2) v(xadc.xcore.xarray.xtile8.t3) v(xadc.xcore.xarray.t32) v(xadc.xcore.xarray.xtile9.t1) v(xadc.xcore.xarray.xtile9.t2) v(xadc.xcore.xarray.xtile9.t3) v(xadc.xcore.xarray.t36) v(xadc.xcore.xarray.xtile10.t1) v(xadc.xcore.xarray.xtile10.t2) v(xadc.xcore.xarray.xtile10.t3) v(xadc.xcore.xarray.t40) v(xadc.xcore.xarray.xtile11.t1) v(xadc.xcore.xarray.xtile11.t2) v(xadc.xcore.xarray.xtile11.t3) v(xadc.xcore.xarray.t44) v(xadc.xcore.xarray.xtile12.t1) v(xadc.xcore.xarray.xtile12.t2) v(xadc.xcore.xarray.xtile12.t3) v(xadc.xcore.xarray.t48) v(xadc.xcore.xarray.xtile13.t1) v(xadc.xcore.xarray.xtile13.t2) v(xadc.xcore.xarray.xtile13.t3) v(xadc.xcore.xarray.t52) v(xadc.xcore.xarray.xtile14.t1) v(xadc.xcore.xarray.xtile14.t2) v(xadc.xcore.xarray.xtile14.t3) v(xadc.xcore.xarray.t56) v(xadc.xcore.xarray.xtile15.t1) v(xadc.xcore.xarray.xtile15.t2) v(xadc.xcore.xarray.xtile15.t3) v(xadc.xcore.xarray.t60) v(xadc.xcore.xarray.xtile16.t1) v(xadc.xcore.xarray.xtile16.t2) v(xadc.xcore.xarray.xtile16.t3) v(xadc.xcore.xarray.t64) v(xadc.xcore.xarray.xtile17.t1) v(xadc.xcore.xarray.xtile17.t2) v(xadc.xcore.xarray.xtile17.t3) v(xadc.xcore.xarray.t68) v(xadc.xcore.xarray.xtile18.t1) v(xadc.xcore.xarray.xtile18.t2) v(xadc.xcore.xarray.xtile18.t3) v(xadc.xcore.xarray.t72) v(xadc.xcore.xarray.xtile19.t1) v(xadc.xcore.xarray.xtile19.t2) v(xadc.xcore.xarray.xtile19.t3) v(xadc.xcore.xarray.t76) v(xadc.xcore.xarray.xtile20.t1) v(xadc.xcore.xarray.xtile20.t2) v(xadc.xcore.xarray.xtile20.t3) v(refp)
 
 * leave ngspice
 * With .meas cards in the deck, batch mode would run the transient a second time.

@@ -227,9 +227,9 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - A Newton solve that diverged at a latch decision after a 355 ps step left NaN in
        every retry, and five of six adc runs stopped with 'timestep too small'.
      - critical
-     - The adc bench caps its step at 100 ps.
-     - The six adc runs at three corners on two draws, run by hand twice on this tree and
-       once in CI on two CPUs, all ended (run table).
+     - The adc bench caps its step, at 50 ps since one run of twelve still stopped under a
+       100 ps cap.
+     - The six adc runs at three corners on two draws (run table).
    * - DR25
      - The held bus swings by about 100 mV while the comparators decide, so trips sat up to
        12 mV from their taps on nominal devices and 14 mV on average with mismatch.

@@ -7,8 +7,182 @@ within a few per cent, but a run is slower when the machine is full: the times b
 how many ngspice runs shared the machine. ``signoff sim`` runs are development runs, and
 ``signoff run`` is the sign-off that CI makes.
 
+Third revision
+--------------
+
+The adc bench simulates 371 clock cycles (1.855 us): the 100 ns supply ramp and the
+power-on reset (about 14 cycles after the ramp at tt, 27 at ss_cold), the 8-cycle wait of
+the logic library and the synchroniser, the three group sweeps of 73 cycles (four settle
+cycles and steps 6 to 74), the assignment and flush, and 52 cycles of conversion. The
+circuit holds 1867 MOSFETs: 1125 in the 45 comparators (25 each), 225 in the select drivers
+(9 each), 258 in the logic's boundary cells and 210 in the tap switches.
+
+Solver settings on a 650 ns slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck that ``signoff sim signoff/alnflash.toml adc_full --corner ss_cold --samples 0``
+wrote for the second revision's netlist (2157 MOSFETs), run by hand to 650 ns (the supply
+ramp, the reset, the wait and about 65 cycles of group 0's sweep), with only the step cap and
+the options changed. Six to nine ngspice runs shared the machine, so the CPU seconds of rows
+run at different times differ by up to a quarter for the same work, and the iteration count
+is the better measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap, options
+     - Time points
+     - Newton iterations
+     - CPU seconds
+   * - 1 ns, factor 20 (the second revision's bench)
+     - 5944
+     - 29597
+     - 674
+   * - 100 ps, factor 20
+     - 8192
+     - 33998
+     - 745
+   * - 100 ps, default factor (ngspice uses 1 with XSPICE devices)
+     - 23963
+     - 83619
+     - 1563
+   * - 100 ps, factor 40
+     - 7285
+     - 31448
+     - 690
+   * - 100 ps, factor 20, reltol 2e-3
+     - 7285
+     - 31070
+     - 699
+   * - 100 ps, factor 20, abstol 1e-10, vntol 1e-5
+     - 8189
+     - 33038
+     - 578
+   * - 100 ps, factor 40, abstol 1e-10, vntol 1e-5
+     - 7285
+     - 30925
+     - 542
+   * - 100 ps, factor 20, Gear integration
+     - 11059
+     - 43495
+     - 739
+   * - 50 ps, factor 20
+     - 12633
+     - 44171
+     - 901
+
+About 4.1 Newton iterations a point remain with every setting, and 92 % of the time is
+device loading. The tolerances gain 3 to 9 % of the iterations, Gear and a default factor
+lose, and a 50 ps cap costs 30 % more iterations than 100 ps.
+
 Whole ADC
----------
+~~~~~~~~~
+
+``signoff sim signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2 -j 6``,
+six runs at once with one to three other ngspice runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Ended
+     - Minutes a run, wall (CPU)
+   * - 25-transistor comparator, 9-transistor select driver, fixed kick capacitor, 100 ps cap
+     - all six
+     - 27.6 to 28.6 (about the same)
+   * - The same with the MOS kick compensation
+     - five; sample 2 at tt stopped at 1825.57 ns ('timestep too small')
+     - 30.2 to 32.0 (about 27)
+   * - The same with the step capped at 50 ps (the adc bench now)
+     - all six
+     - 30.6 to 31.8 (about 30)
+
+The last row's figures, with the capture margin read as the bench reads it now: all six runs
+calibrate; the ramp gives 16 codes without a reversal at tt on both draws, 16 and 15 codes
+with one reversal on sample 1 at ss_cold, and 16 and 16 at ff_hot; the code centres hit 16
+and 16 at tt, 15 and 15 at ss_cold and 15 and 16 at ff_hot. The analog power at tt is 0.402
+mW, the clock tree's share 0.206 mW. The recorded trips less their taps average -0.6 and
++0.2 mV at tt, -1.9 and -1.7 mV at ss_cold and +6.7 and +5.9 mV at ff_hot, with spreads of
+8.1 to 10.0 mV after the quantisation is taken out. The capture margin is at least 2.28 ns.
+
+Solver effect on a sweep slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck that ``signoff sim signoff/alnflash.toml adc_full --corner tt --samples 0`` wrote
+for this tree (nominal devices, MOS kick compensation), run by hand to 440 ns, with the
+waveforms written on the simulator's own points. The 20 cycles from 340 to 440 ns are group
+0's firings at steps 26 to 45, in which the comparators of thresholds 5 to 9 flip. The
+reference caps the step at 10 ps and keeps the default truncation-error factor. Four to
+nine ngspice runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Points, iterations, CPU seconds
+     - Worst difference of bus less own tap from the reference, first ns of each decision
+     - Flip steps of the six comparators against the reference
+   * - 10 ps, default factor (reference)
+     - 45898, 118201, 1865
+     -
+     -
+   * - 100 ps, factor 20
+     - 6574, 26056, 493
+     - 7.7 mV
+     - all six the same; decisions at the flip step up to 234 ps apart
+   * - 50 ps, factor 20 (the adc bench)
+     - 10122, 33604, 432
+     - 4.2 mV
+     - three of six one step later
+   * - 100 ps, factor 40
+     - 5686, 22666, 459
+     - 15.1 mV
+     - five of six one step later
+
+The held bus swings by about 25 mV up and 70 mV down within half a nanosecond of the
+comparator clock's edge (the kick compensation's charge, then the draw of the 15 input
+pairs), and the looser settings follow that swing with errors of several millivolts while
+the comparators decide. On nominal devices every comparator's trip sits at the same place
+against its quarter steps, so a small change moves several flips together; a trip's shift
+cannot be read from the flips more finely than one step. The slice does not show the
+solver's effect on a trip within 0.2 mV at the bench's settings, so that item stays open
+(``signoff/pending``). The comparator bench alone shows 0.01 mV (row
+comparator_solver_trip).
+
+Block benches
+~~~~~~~~~~~~~
+
+Each helper run below is ``signoff sim signoff/alnflash.toml BENCH --corner
+tt,ss_cold,ff_hot --samples 0`` with at most two runs of its own and up to ten ngspice runs
+on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes a corner
+   * - comparator, with the 25-transistor cell
+     - about 1.5
+   * - comparator, 16 seeded samples at tt for the offset sigma
+     - about 1.5 a sample
+   * - tile
+     - about 2
+   * - dac, with the 9-transistor select driver
+     - 2.0 to 2.3 (3.2 to 3.3 with the 17-transistor driver)
+   * - aperture, with the DAC mode on the ladder and tap mux
+     - about 1.5
+   * - trip_shift (``make trip-shift``), with the 100 ps cap
+     - 13.4 at tt, 13.6 at ss_cold, 14.5 at ff_hot
+
+The kick compensation was tuned on shortened trip_shift decks (calibration mode only, six or
+seven bisection steps): about 70 minutes of CPU for the MOS capacitor family and 89 for the
+timed variants, at most two runs at a time.
+
+Second revision
+---------------
+
+Whole ADC
+~~~~~~~~~
 
 The adc bench simulates 407 clock cycles (2.035 us): the 100 ns supply ramp and the
 power-on reset (about 32 cycles at tt), the 8-cycle wait of the logic library and the
@@ -76,7 +250,7 @@ so on a machine with two cores, where the six adc runs go in three rounds, it wo
 about 105 minutes.
 
 Block benches
--------------
+~~~~~~~~~~~~~
 
 ``signoff sim signoff/alnflash.toml comparator por ladder aperture dac tile --corner
 tt,ss_cold,ff_hot --samples 0 -j 6`` (schematic, nominal devices, 24 runs with both ramps
@@ -86,7 +260,7 @@ The trip_shift bench (``make trip-shift``, tt, nominal) took about 30 minutes of
 with other runs on the machine, so CI does not run it.
 
 DAC path experiments
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 Each row below is the adc deck that ``signoff sim signoff/alnflash.toml adc_full --corner
 tt --samples 0`` wrote, cut at 620 ns (the supply ramp, the reset, the wait and 77 cycles
@@ -120,7 +294,7 @@ the core adds 450 MOSFETs and removes 50 (the quarter-line inverters and the til
 complement inverters), so the circuit holds 2182 MOSFETs against 1782.
 
 With the select drivers
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2``, the
 six runs at once beside block benches, eight to ten ngspice runs on the machine. A first
@@ -145,7 +319,7 @@ minutes, and the other four were ended by hand. The dac bench takes about 6 minu
 core at each corner with the select drivers, against 1.3 before.
 
 CI
---
+~~
 
 ``.ci/run`` builds the netlists and the logic library, runs the Python tests and the logic
 testbench in its three configurations, and then ``signoff run`` on

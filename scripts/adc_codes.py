@@ -16,6 +16,7 @@ LAST_STEP = 74
 STEPS = LAST_STEP - FIRST_STEP + 1
 THRESHOLDS = 15
 QUARTER_STEP = 6.25e-3
+FIRING_DELAY = 0.3e-9
 VREFN = 0.55
 RAMP_SAMPLES = 32
 CENTRE_SAMPLES = 16
@@ -215,23 +216,19 @@ def trip_shifts(flips):
 def capture_margin(wave, schedule, vdd, start):
     """Least time between a decision settling and the rising clock edge that captures it.
 
-    A decision belongs to the last rising edge of the comparator clock before it, and the
-    logic captures it on the next rising edge of the clock pin after that.
+    The comparator clock follows the pin edge by more than FIRING_DELAY at every corner (its
+    earliest effect, the clear of a gated-off comparator, settles 0.47 ns after the pin edge
+    at ff_hot), so a crossing less than that after an edge belongs to the previous firing and
+    gives a negative margin.
     """
-    fired = np.array(crossings(wave, "xadc.xcore.cclk", vdd / 2, rising=True))
-    captures = np.array(crossings(wave, "clk", vdd / 2, rising=True))
-    if len(fired) == 0 or len(captures) == 0:
-        raise WaveError("no rising edge of the comparator clock or the clock pin")
+    period, edge0 = schedule["clock_period_s"], schedule["first_edge_s"]
     least = None
     for index in range(COMPARATORS):
         for time in crossings(wave, f"xadc.d{index}", vdd / 2):
-            if time < start or time < fired[0]:
+            if time < start:
                 continue
-            launch = fired[np.searchsorted(fired, time, side="right") - 1]
-            later = captures[captures > launch]
-            if len(later) == 0:
-                continue
-            margin = later[0] - time
+            fired = edge0 + np.floor((time - edge0 - FIRING_DELAY) / period) * period
+            margin = fired + period - time
             least = margin if least is None else min(least, margin)
     return least
 

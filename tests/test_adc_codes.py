@@ -18,7 +18,6 @@ STIMULUS_EDGE = 350
 FIRST_FIRING = 60
 STEP = 0.25e-9
 GROUP_CYCLES = 4 + adc_codes.STEPS
-CCLK_DELAY = 0.3e-9
 
 
 def ideal_code(volts):
@@ -69,8 +68,6 @@ class Bench:
         waves = {}
         phase = np.mod(self.time - EDGE0, PERIOD)
         waves["v(clk)"] = np.where((self.time >= EDGE0 - PERIOD / 2) & (phase < PERIOD / 2), VDD, 0.0)
-        late_phase = np.mod(self.time - EDGE0 - CCLK_DELAY, PERIOD)
-        waves["v(xadc.xcore.cclk)"] = np.where((self.time >= EDGE0) & (late_phase < PERIOD / 2), VDD, 0.0)
         waves["v(xadc.por_n)"] = self.step_wave([(270e-9, VDD)])
 
         code_events = {bit: [] for bit in range(4)}
@@ -233,18 +230,9 @@ def test_capture_margin_takes_latest_decision(tmp_path, late):
 
 
 def test_fast_decision_belongs_to_its_own_edge(tmp_path):
-    print("decisions settling 0.45 ns after the clock pin, just after the comparator clock")
+    print("decisions settling 0.45 ns after the clock pin, as gated-off clears do at ff_hot")
     result = figures(Bench(decision=0.45e-9).write(tmp_path))
     assert result["capture_margin_ns"] == pytest.approx(5.0 - 0.45, abs=0.15)
-
-
-def test_missing_comparator_clock_fails(tmp_path):
-    print("waveform without the comparator clock")
-    folder = Bench().write(tmp_path)
-    lines = (folder / "adc_wave.txt").read_text().split("\n")
-    lines[0] = lines[0].replace("v(xadc.xcore.cclk)", "v(xadc.xcore.other)")
-    (folder / "adc_wave.txt").write_text("\n".join(lines))
-    assert adc_codes.main(["--dir", str(folder), "--vdd", "1.2"]) == 1
 
 
 def test_late_decision_gives_negative_margin(tmp_path):

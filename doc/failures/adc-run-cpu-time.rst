@@ -18,3 +18,22 @@ the default trapezoidal integration, and the transient caps its step at 1 ns whi
 waveforms are still written on the 0.25 ns grid. The same 150 ns profile then took 86 s for
 762 accepted points and 3831 iterations, 2.6 times faster. The run table in
 ``doc/runs.rst`` gives the CPU time of the whole run at each corner.
+
+Third revision
+--------------
+
+With the select drivers in the core and the step capped, a run took 43 to 50 minutes of
+CPU against the plan's 20. Almost all of it is the PSP103 model's evaluation, about 4.1
+Newton iterations a time point whatever the tolerances, so the time follows the number of
+devices times the number of points. Three levers were taken, each measured in the run table:
+
+- The shorter sweep of steps 6 to 74 cut the run from 407 to 371 cycles.
+- A 9-transistor select driver (from 17) and a 25-transistor comparator (from 27) cut the
+  circuit from 2157 to 1867 MOSFETs. The comparator could not go lower without latch
+  memory or a lost clear (see the comparator notes).
+- The solver settings were measured on a 650 ns slice. Tolerances, a factor of 40 and Gear
+  integration gain at most 9 % of the iterations or lose, and none is taken.
+
+The three together brought a run to about 28 minutes of CPU with eight runs on the machine
+at a 100 ps cap. The 50 ps cap that one stopped run forced costs about a quarter of that
+back. The run table gives the CI time on two CPUs.

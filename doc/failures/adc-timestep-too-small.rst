@@ -62,14 +62,17 @@ threshold stopped at the same 596 ns, so the bridges are not the whole cause eit
 Cause and fix
 -------------
 
-An ngspice build instrumented at the Newton loop showed the cause on the stopped ss_cold
-deck (sample 2, 596 ns): a 355 ps step taken just as a StrongARM latch regenerated. The
+The design review's run of an instrumented ngspice 45 on the stopped ss_cold deck (sample
+2, 596 ns) showed the cause: a 355 ps step taken just as a StrongARM latch regenerated. The
 kit's PSP103 devices have no voltage limiting, so the first iterate put a latch node at
 -21 kV, the model returned NaN a few iterations later, and every smaller step was retried
 from that NaN solution. The truncation-error factor let the step grow that large, which is
 why looser factors moved the stops and no tolerance removed them.
 
-The adc bench now caps its step at 100 ps (the ``.tran`` maximum step) and keeps the factor
-of 20. Every adc run since has ended: twelve hand runs of this tree at tt, ss_cold and
-ff_hot on both CI draws, and the six runs of CI on two CPUs (run table). The trip_shift
-bench takes the same cap, after a 1 ns cap stopped one of its ff_hot runs at 106 ns.
+The adc bench first capped its step at 100 ps (the ``.tran`` maximum step) and kept the
+factor of 20. Eleven of the twelve hand runs of the third revision at tt, ss_cold and ff_hot
+on both CI draws then ended, and the twelfth (tt, sample 2, with the MOS kick compensation)
+stopped the same way at 1825.57 ns, 0.57 ns after a clock edge in conversion. The cap is
+therefore 50 ps, which costs about a quarter more Newton iterations (run table). The
+trip_shift bench takes a 100 ps cap, after a 1 ns cap stopped one of its ff_hot runs at
+106 ns.
