@@ -289,8 +289,8 @@ machine. The note on the calibration bias gives what each change did to the bus.
    * - The same with the hold capacitor halved
      - 14.6
 
-The select drivers add about a third to the CPU time of a run. The 18-device driver now in
-the core adds 450 MOSFETs and removes 50 (the quarter-line inverters and the tile gates'
+The select drivers add about a third to the CPU time of a run. The 18-device driver of the
+second revision adds 450 MOSFETs and removes 50 (the quarter-line inverters and the tile gates'
 complement inverters), so the circuit holds 2182 MOSFETs against 1782.
 
 With the select drivers

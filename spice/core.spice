@@ -36,7 +36,7 @@ xpor vdda vssa por_n por
 
 * tap-mux line drivers
 * They follow every other block, so that the mismatch draws of the array and the rest stay as they were.
-* A quarter line carries 21 quarter gates and its wire, about 16 times the load of a tile line.
+* A quarter line carries 20 quarter gates and its wire, about 16 times the load of a tile line.
 xqdrv0 qs0 ql0 qlb0 vdda vssa select_driver mult=16
 xqdrv1 qs1 ql1 qlb1 vdda vssa select_driver mult=16
 xqdrv2 qs2 ql2 qlb2 vdda vssa select_driver mult=16

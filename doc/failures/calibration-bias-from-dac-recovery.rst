@@ -82,3 +82,6 @@ switched well and then lifted it (26 devices) reached the line's boosted level a
 was -0.95 mV (worst -1.80 mV). The driver in the core now charges the line through an NMOS
 pass device and lifts it with a buffered capacitor once a delay stage sees the line
 charged (18 devices, boosted level within 0.8 ns).
+
+That driver has since been replaced by one of 9 transistors that needs no delay stage (see
+the note on its boost), which lowers the dac bench's residual at every corner.

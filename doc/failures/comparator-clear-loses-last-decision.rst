@@ -18,3 +18,8 @@ firing at 20.5 ns, after the gate has closed, and ``gated_low`` reads q low and 
 the next high phase on. ``signoff sim signoff/alnflash.toml comparator --corner
 tt,ss_cold,ff_hot`` gives 1 for both at all three corners, with gated_fj of 2.9, 2.2 and
 4.1 fJ.
+
+The 25-device cell keeps this timing with other devices. A PMOS gated by en passes the clock
+to a clear node only while the gate is off, and an NMOS on that node pulls q low, so q is
+still cleared only while the clock is high (0.16 ns at ss_cold). The same command gives 1
+for both checks at all three corners.

@@ -19,3 +19,7 @@ cover this case.
 M18, an NMOS driven by en, now sits in series with M17 and opens the set path while the
 gate is off, so nothing fights M24. The same hand-run case gives q at 0 V and qb at 1.2 V,
 and the testbench's power-up case reads q low at tt, ss_cold and ff_hot.
+
+In the 25-device cell the series device is gone. The output inverters that drive the set
+and reset devices take their supply from en, so a gated-off comparator can never drive its
+set input high, and the testbench's power-up case still reads q low at every corner.

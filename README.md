@@ -55,45 +55,48 @@ it sweeps. A RECAL pulse starts a new calibration.
 The table gives each row of the specification and of the project's configuration that has a
 bench, on schematic netlists (no layout yet). Whole-ADC rows come from `signoff sim
 signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2`, the same decks that
-`signoff run` makes in CI, and show the two seeded mismatch samples at each corner they name.
-Block rows come from `signoff sim` of each bench on nominal devices, the comparator, ladder
-and por rows from the CI run before the select drivers (those cells did not change). Figures in bold miss
-their limit and are open in `signoff/pending` with the reason. "stopped" marks a run that
-stops with 'timestep too small' before it prints its figures: with the select drivers in the
-core, five of the six adc runs stop that way.
+`signoff run` makes in CI, and give the two seeded mismatch samples at each corner they
+name. Block rows come from `signoff sim` of each bench on nominal devices at the three
+corners, the ladder and por rows from the CI run before the select drivers (those cells have
+not changed since). Figures in bold miss their limit and are open in `signoff/pending` with
+the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ramp_codes | at least 16 codes | **stopped, stopped** | | 16 (sample 2) |
-| ramp_monotonic | no reversal | **stopped, stopped** | | 0 (sample 2) |
-| analog_power | at most 1.0 mW | **stopped, stopped** | | |
-| cal_done | 1 | **stopped, stopped** | **stopped, stopped** | **stopped**, 1 |
-| centre_codes | 16 hits | **stopped, stopped** | **stopped, stopped** | **stopped, 15** |
-| tile_decision | at most 2.0 ns | 0.61 to 0.93 | up to 1.56 | 0.51 to 0.75 |
+| ramp_codes | at least 16 codes | 16, 16 | | |
+| ramp_monotonic | no reversal | 0, 0 | | |
+| analog_power | at most 1.0 mW | 0.402, 0.402 | | |
+| cal_done | 1 | 1, 1 | 1, 1 | 1, 1 |
+| centre_codes | 16 hits | 16, 16 | **15, 15** | **15**, 16 |
+| tile_decision | at most 2.0 ns | 0.63 to 0.91 | 1.14 to 1.51 | 0.53 to 0.73 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | 1, 1 | 1, 1 | 1, 1 |
-| clock_tree_power | at most 0.28 mW | **stopped, stopped** | | |
-| capture_margin | at least 0 ns | **stopped, stopped** | **stopped, stopped** | **stopped**, 3.45 |
-| analog_supply_wait | at least 2 uA | **stopped, stopped** | **stopped, stopped** | **stopped**, 186.6 |
-| analog_supply_sweep | at least 50 uA | **stopped, stopped** | **stopped, stopped** | **stopped**, 3174 |
-| sweep_bus_error (reported) | 0.1 mV | 0.47, 0.47 in the groups swept before the stops | | 0.33 (sample 2) |
-| comparator_decision | at most 1.5 ns | 0.71 | 1.16 | 0.60 |
-| comparator_energy | at most 60 fJ at tt | 50.4 | | |
-| comparator_gated | at most 10 fJ at tt | 2.89 | | |
-| comparator_solver_trip | at most 0.2 mV | **0.70** | **1.09** | 0.016 |
+| clock_tree_power | at most 0.28 mW | 0.206, 0.207 | | |
+| capture_margin | at least 0 ns | 3.14, 3.30 | 2.28, 2.46 | 3.43, 3.59 |
+| analog_supply_wait | at least 2 uA | 45.1, 45.4 | 23.8, 24.5 | 110.2, 111.5 |
+| analog_supply_sweep | at least 50 uA | 1621, 1625 | 1376, 1381 | 2003, 2006 |
+| trip_mean | within 3 mV | -0.6, 0.2 | -1.9, -1.7 | **6.7, 5.9** |
+| trip_spread | at most 7.5 mV | **9.5, 8.7** | **8.8, 8.1** | **10.0, 8.8** |
+| sweep_bus_error (reported) | 0.1 mV | 0.30, 0.32 | 15.2, 15.4 | 0.13, 0.15 |
+| comparator_decision | at most 1.5 ns | 0.68 | 1.10 | 0.58 |
+| comparator_energy | at most 60 fJ at tt | 51.3 | | |
+| comparator_gated | at most 10 fJ at tt | 5.57 | | |
+| comparator_solver_trip | at most 0.2 mV | 0.002 | 0.010 | 0.000 |
 | ladder_thevenin | at most 1000 ohm | 623 | 674 | 571 |
-| dac_residual | at most 0.1 mV | **1.13** | **6.90** | **0.17** |
-| aperture_spread | at most 10 ps | **101** | **659** | **15.0** |
-| hold_lead | at least 100 ps | 229 | 351 | 170 |
-| hold_lag | at least 100 ps | 256 | 410 | 184 |
+| dac_residual | at most 0.1 mV | **0.40** | **3.46** | 0.088 |
+| aperture_spread | at most 10 ps | **101** | **653** | **14.8** |
+| pedestal_difference | within 0.2 mV | **-3.04** | **-4.00** | **-2.24** |
+| hold_lead | at least 100 ps | 231 | 354 | 172 |
+| hold_lag | at least 100 ps | 257 | 411 | 184 |
 
-The select drivers lift the tap gates above the supply while they are selected, and with
-them the bus follows the calibration DAC: in the groups that the tt runs swept before they
-stopped, the bus lay 0.15 mV below its tap on average (0.47 mV at worst), against 1.9 mV
-(3.7 mV) before, when calibration read every trip high and 14 of the 16 code centres hit on
-each sample (see `doc/failures/calibration-bias-from-dac-recovery.rst`). The whole-ADC runs
-now stop with 'timestep too small' more often than they end (see
-`doc/failures/adc-timestep-too-small.rst`). `doc/runs.rst` gives the CPU time of every run,
-and `doc/design_review.rst` the review's findings with the run that covers each.
+Every adc run ends since the bench caps its step at 50 ps; with 1 ns most runs stopped with
+'timestep too small' (see `doc/failures/adc-timestep-too-small.rst`). At tt the calibration
+keeps a comparator for every threshold closely enough for all 16 code centres on both
+draws. At ss_cold the DAC path leaves the bus up to 15 mV from its tap at the bottom of the
+range, and code 1 takes the code-0 centre. At ff_hot the recorded trips sit about 6 mV above
+their taps on average. The held bus swings by about 100 mV while the comparators decide, and
+the kick compensation on it does not yet hold every trip within 3 mV of its tap at every
+corner (see the notes on the kick compensation). `doc/runs.rst` gives the CPU time of every
+run, and `doc/design_review.rst` the review's findings with the run that covers each.
 
 ## Setting up and running
 
@@ -104,7 +107,7 @@ a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means 
 failed is on the list in `signoff/pending`.
 
 Run the whole ADC at typical and print its codes (this builds the netlists and the logic
-library first; the transistor run takes about 55 minutes of one core):
+library first; the transistor run takes about 30 minutes of one core):
 
 ```
 make adc
@@ -136,19 +139,19 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| adc | The whole macro: supply ramp with RECAL low, power-on reset, calibration, a 32-sample half-LSB ramp and the 16 code centres at 200 MS/s | cal_done, ramp_codes, ramp_reversals, centre_hits, analog_power_mw, clock_tree_mw, idd_wait_ua, idd_sweep_ua, bus_error_mv, trip_sigma_mv, capture_margin_ns |
+| adc | The whole macro: supply ramp with RECAL low, power-on reset, calibration over steps 6 to 74, a 32-sample half-LSB ramp and the 16 code centres at 200 MS/s | cal_done, ramp_codes, ramp_reversals, centre_hits, analog_power_mw, clock_tree_mw, idd_wait_ua, idd_sweep_ua, bus_error_mv, trip_mean_mv, trip_spread_mv, tap1_shift_mv to tap15_shift_mv, capture_margin_ns |
 | tile | Tile 3 on the full ladder, its bus driven through the input mux and clock tree, each comparator at 10 mV above and below the tile's trip | clk_to_out_ns |
 | por | Supply ramps of 100 ns and 1 ms | releases, release_vdd |
-| comparator | One comparator on a held bus and a ladder tap | decision_ns, energy_fj, gated_fj, offset_mv, solver_trip_mv |
+| comparator | One comparator on a held bus and a ladder tap | decision_ns, energy_fj, gated_fj, clock_fj, offset_mv, solver_trip_mv |
 | ladder | The 80-unit ladder between its references | thevenin_ohm, tap_error_mv |
-| aperture | Clock tree and input mux with a 120 mV/ns input ramp at three levels | aperture_spread_ps, hold_lead_ps, hold_lag_ps |
+| aperture | Clock tree and input mux with a 120 mV/ns input ramp at three levels, and a second mux held from the ladder through the tap mux | aperture_spread_ps, hold_lead_ps, hold_lag_ps, pedestal_vin_625_mv to pedestal_dac_975_mv, pedestal_difference_mv |
 | dac | Ladder, tap mux with its select drivers, input mux and clock tree, four settle cycles and then one quarter tap a cycle from step 28 to 52 as the engine sweeps | residual_mv, residual_static_mv, line_high_min_v, line_high_max_v, line_rise_ns |
-| trip_shift | One comparator's trip in calibration and in conversion at three common modes, by a bisection within one transient (not run in CI) | trip_shift_mv, calibration_offset_mv |
+| trip_shift | One comparator's trip in calibration and in conversion at 0.625, 0.8 and 0.975 V, by a bisection within one transient, about 14 minutes a corner (`make trip-shift`, not run in CI) | calibration_offset_625_mv to calibration_offset_975_mv, trip_shift_625_mv to trip_shift_975_mv |
 
 ## What is open
 
 `signoff/pending` lists every row and part that is not built or not met yet, with its
 reason, and CI prints it after every run. In short: the behavioural model and its rows,
-the logic's own benches and flow, the drawn tile, the planted faults, the revised input
-and DAC paths of the second plan revision, and the rows that the whole-ADC run does not
-meet at the slow and fast corners.
+the logic's own benches and flow, the drawn tile, the planted faults, the bootstrapped input
+legs and the DAC path at ss_cold, a kick compensation that centres the trips at every
+corner, and a whole-ADC run within the plan's 20 minutes of one core.
