@@ -174,6 +174,26 @@ on the machine.
    * - trip_shift (``make trip-shift``), with the 100 ps cap
      - 13.4 at tt, 13.6 at ss_cold, 14.5 at ff_hot
 
+``make trip-shift`` on the tree with the MOS kick compensation gave these trips less their
+taps (calibration mode) and calibration-to-conversion shifts, in mV at 0.625, 0.8 and
+0.975 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip less tap
+     - Calibration less conversion
+   * - tt
+     - -3.47, -3.59, -2.66
+     - +0.19, -0.44, +0.75
+   * - ss_cold
+     - -7.16, -4.91, -6.41
+     - +0.81, +1.44, +2.50
+   * - ff_hot
+     - +6.16, +0.97, +0.41
+     - -0.88, -2.13, -0.06
+
 The kick compensation was tuned on shortened trip_shift decks (calibration mode only, six or
 seven bisection steps): about 70 minutes of CPU for the MOS capacitor family and 89 for the
 timed variants, at most two runs at a time.
