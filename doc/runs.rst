@@ -105,6 +105,19 @@ mW, the clock tree's share 0.206 mW. The recorded trips less their taps average 
 +0.2 mV at tt, -1.9 and -1.7 mV at ss_cold and +6.7 and +5.9 mV at ff_hot, with spreads of
 8.1 to 10.0 mV after the quantisation is taken out. The capture margin is at least 2.28 ns.
 
+CI on two CPUs
+~~~~~~~~~~~~~~
+
+``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
+400c287 with the shared folder beside it and nothing else running on those two cores, took
+6715 s (111.9 minutes) against the plan's 110. The build and tests took about 1.5 minutes
+and the spec checks 6627 s. Sign-off ran two simulations at a time: the six adc runs in
+three rounds of 34.7 to 36.0 (tt), 30.3 to 31.0 (ss_cold) and about 37 (ff_hot) minutes,
+then the block benches in about 12 minutes. The run ended SIGNOFF FAIL only because four
+pending rows of reported model rows covered nothing (sign-off does not fail a reported row
+whose bench is missing); they were taken out of ``signoff/pending``. Every other figure was
+as the hand runs above predicted.
+
 Solver effect on a sweep slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -56,9 +56,8 @@ The table gives each row of the specification and of the project's configuration
 bench, on schematic netlists (no layout yet). Whole-ADC rows come from `signoff sim
 signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2`, the same decks that
 `signoff run` makes in CI, and give the two seeded mismatch samples at each corner they
-name. Block rows come from `signoff sim` of each bench on nominal devices at the three
-corners, the ladder and por rows from the CI run before the select drivers (those cells have
-not changed since). Figures in bold miss their limit and are open in `signoff/pending` with
+name. Block rows come from the same CI run on nominal devices at the three corners (`taskset
+-c 0,1 bash .ci/run` on commit 400c287, whose whole-ADC figures agree with the hand runs). Figures in bold miss their limit and are open in `signoff/pending` with
 the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -68,7 +67,7 @@ the reason.
 | analog_power | at most 1.0 mW | 0.402, 0.402 | | |
 | cal_done | 1 | 1, 1 | 1, 1 | 1, 1 |
 | centre_codes | 16 hits | 16, 16 | **15, 15** | **15**, 16 |
-| tile_decision | at most 2.0 ns | 0.63 to 0.91 | 1.14 to 1.51 | 0.53 to 0.73 |
+| tile_decision | at most 2.0 ns | 0.63 to 0.91 | 1.10 to 1.56 | 0.54 to 0.72 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | 1, 1 | 1, 1 | 1, 1 |
 | clock_tree_power | at most 0.28 mW | 0.206, 0.207 | | |
 | capture_margin | at least 0 ns | 3.14, 3.30 | 2.28, 2.46 | 3.43, 3.59 |
@@ -82,7 +81,7 @@ the reason.
 | comparator_gated | at most 10 fJ at tt | 5.57 | | |
 | comparator_solver_trip | at most 0.2 mV | 0.002 | 0.010 | 0.000 |
 | ladder_thevenin | at most 1000 ohm | 623 | 674 | 571 |
-| dac_residual | at most 0.1 mV | **0.40** | **3.46** | 0.088 |
+| dac_residual | at most 0.1 mV | **0.42** | **3.54** | 0.089 |
 | aperture_spread | at most 10 ps | **101** | **653** | **14.8** |
 | pedestal_difference | within 0.2 mV | **-3.04** | **-4.00** | **-2.24** |
 | hold_lead | at least 100 ps | 231 | 354 | 172 |
