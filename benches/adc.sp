@@ -30,7 +30,14 @@ vvrefn refn_src 0 pwl(0 0 {tramp} {vrefn})
 rrefn refn_src refn 10
 
 * clock through 50 ohm, starting once the supply is up
-vclk clk_src 0 pulse(0 {vdd} {tedge0-trise/2} {trise} {trise} {tper/2-trise} {tper})
+* Written as a function of time, not as a pulse source: every corner of a pulse is a
+* breakpoint, after which ngspice cuts its step to a tenth of the next interval, and the four
+* corners a cycle cost about 12 time points. Each edge is a smooth step 1.3 trise long, 80 ps
+* from 10 to 90 % as the 100 ps ramps of the pulse, centred where the pulse's edges were.
+.func smoothstep(x) {x <= 0 ? 0 : (x >= 1 ? 1 : x*x*(3-2*x))}
+.param tclk0={tedge0-0.65*trise} tclkedge={1.3*trise}
+.func clkphase(t) {t-tclk0-tper*floor((t-tclk0)/tper)}
+bclk clk_src 0 v = {vdd}*(time < tclk0 ? 0 : smoothstep(clkphase(time)/tclkedge) - smoothstep((clkphase(time)-tper/2)/tclkedge))
 rclk clk_src clk 50
 
 * recalibrate pin held low
