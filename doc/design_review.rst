@@ -253,9 +253,10 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - major
      - The step cap, the 6-to-74 sweep, and fewer devices: a 9-transistor select driver and
        a 25-transistor comparator take the whole ADC from 2157 MOSFETs to 1867.
-     - The run table gives each adc run's CPU minutes and the CI time on two CPUs: 111.9
-       minutes against 110, with runs of 30 to 37 minutes against 20 (open in
-       ``signoff/pending`` as adc_run_budget).
+     - The run table gives each adc run's CPU minutes and the CI time on two CPUs: 73.4
+       minutes against 110 with the clock written without breakpoints (111.9 before), with
+       runs of 20.8 to 23.9 minutes against 20 (open in ``signoff/pending`` as
+       adc_run_budget).
    * - DR28
      - The first-cut input path's delay spread costs 7.7 dB at ss_cold.
      - major

@@ -75,6 +75,53 @@ About 4.1 Newton iterations a point remain with every setting, and 92 % of the t
 device loading. The tolerances gain 3 to 9 % of the iterations, Gear and a default factor
 lose, and a 50 ps cap costs 30 % more iterations than 100 ps.
 
+Clock source and step cap on a 650 ns slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck that ``signoff sim signoff/alnflash.toml adc_full --corner ss_cold --samples 2``
+wrote for sample 1 of commit 88a913f (1867 MOSFETs, 50 ps cap, factor 20), run by hand to
+650 ns with only the ``.tran`` cap and the clock source changed, five runs at once on the
+machine. The first 350 ns hold the supply ramp, the reset and the wait, in which no
+comparator fires; the 300 ns after it are about 60 cycles of group 0's sweep. The smooth
+clock is the one the adc bench now uses: each edge a smooth step of 130 ps (80 ps from 10 to
+90 %), written as a function of time, so that it sets no breakpoints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap, clock
+     - Time points, iterations, CPU seconds to 350 ns
+     - The same to 650 ns
+     - Rejected points
+   * - 50 ps, pulse source (the bench before)
+     - 7680, 24925, 271
+     - 14758, 52883, 702
+     - 1
+   * - 50 ps, smooth clock (the bench now)
+     - 7077, 22831, 246
+     - 13434, 48431, 644
+     - 1
+   * - 75 ps, pulse source
+     -
+     - 10929, 43216, 587
+     - 70
+   * - 100 ps, pulse source
+     - 4446, 17366, 173
+     - 9180, 38949, 515
+     - 353
+   * - 100 ps, smooth clock
+     - 3674, 14831, 154
+     - 7518, 33488, 440
+     - 229
+
+With the pulse source a sweep cycle took about 118 points, 100 of them set by the 50 ps cap;
+after each of the pulse's four corners ngspice cuts its step to a tenth of the next interval
+and climbs back in four or five steps. The smooth clock removes those, 12 points a cycle, and
+8 % of the CPU time at the same cap. A larger cap would gain more (27 % at 100 ps), but one of
+twelve whole-ADC runs stopped at a decision with a 100 ps cap, the rejected points rise from
+1 to hundreds, and the solver slice below moves the bus further from the reference the
+larger the cap; the cap stays at 50 ps.
+
 Whole ADC
 ~~~~~~~~~
 
@@ -93,11 +140,26 @@ six runs at once with one to three other ngspice runs on the machine.
    * - The same with the MOS kick compensation
      - five; sample 2 at tt stopped at 1825.57 ns ('timestep too small')
      - 30.2 to 32.0 (about 27)
-   * - The same with the step capped at 50 ps (the adc bench now)
+   * - The same with the step capped at 50 ps
      - all six
      - 30.6 to 31.8 (about 30)
+   * - The same with the smooth clock (the adc bench now, commit 6cae3f1), with the two
+       first runs of CI on the other two cores
+     - all six
+     - 22.5 to 24.0
 
-The last row's figures, with the capture margin read as the bench reads it now: all six runs
+The smooth clock's runs: all six calibrate; the ramp gives 16 codes without a reversal at
+tt on both draws; the code centres hit 16 and 16 at tt, 15 and 15 at ss_cold and 15 and 15 at
+ff_hot (sample 2 at ff_hot hit 16 with the pulse clock). The recorded trips less their taps
+average -0.5 and -0.2 mV at tt, -2.3 and -1.7 mV at ss_cold and +6.9 and +6.6 mV at ff_hot,
+with spreads of 9.8, 8.5 | 9.3, 8.8 | 9.9, 8.2 mV after the quantisation is taken out; the
+worst per-tap mean shift is -11.5, +11.5 | -17.7, -13.5 | +17.7, +17.7 mV. The analog power at
+tt is 0.402 mW. The reported bus error against the selected tap rose from 0.30 to 0.58 mV at
+tt and from 0.15 to 0.37 mV at ff_hot (14.7 mV at ss_cold, from 15.4): the clock's edges are
+the same 80 ps but their shape and the time points around them differ, and the cause is not
+traced yet.
+
+The row before's figures, with the capture margin read as the bench reads it now: all six runs
 calibrate; the ramp gives 16 codes without a reversal at tt on both draws, 16 and 15 codes
 with one reversal on sample 1 at ss_cold, and 16 and 16 at ff_hot; the code centres hit 16
 and 16 at tt, 15 and 15 at ss_cold and 15 and 16 at ff_hot. The analog power at tt is 0.402
@@ -107,6 +169,17 @@ mW, the clock tree's share 0.206 mW. The recorded trips less their taps average 
 
 CI on two CPUs
 ~~~~~~~~~~~~~~
+
+``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
+6cae3f1 (the smooth clock) with the shared folder beside it: 4406 s (73.4 minutes) against
+the plan's 110, exit 0, SIGNOFF OPEN with every failing item on the pending list. The spec
+checks took 4336 s. The six adc runs took 23.5 and 23.9 minutes (tt, while six hand runs used
+the other six cores), 21.8 and 21.9 (ss_cold) and 20.8 and 21.0 (ff_hot) with the rest of the
+machine idle; the block benches took about 6 minutes. Against the plan's budget table: six
+adc runs 129 core minutes (budget 120), block benches about 12 (25), build and tests about 2
+(10).
+
+The run before, on commit 400c287 (pulse clock):
 
 ``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
 400c287 with the shared folder beside it and nothing else running on those two cores, took

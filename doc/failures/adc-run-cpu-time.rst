@@ -37,3 +37,14 @@ devices times the number of points. Three levers were taken, each measured in th
 The three together brought a run to about 28 minutes of CPU with eight runs on the machine
 at a 100 ps cap. The 50 ps cap that one stopped run forced costs about a quarter of that
 back. The run table gives the CI time on two CPUs.
+
+A fourth lever, the clock source
+--------------------------------
+
+With the step capped at 50 ps a sweep cycle still took about 118 time points against the
+100 that the cap sets. The adc bench's clock was a pulse source, and every corner of a pulse
+is a breakpoint after which ngspice cuts its step to a tenth of the next interval. The clock
+is now a smooth step of the same 80 ps (10 to 90 %) written as a function of time, which sets
+no breakpoints. On the 650 ns slice at ss_cold it saves 12 points a cycle and 8 % of the CPU
+time (run table, clock source and step cap). A larger cap would save more, but it is the
+cap that keeps the runs from stopping, so it stays.

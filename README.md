@@ -57,7 +57,7 @@ bench, on schematic netlists (no layout yet). Whole-ADC rows come from `signoff 
 signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2`, the same decks that
 `signoff run` makes in CI, and give the two seeded mismatch samples at each corner they
 name. Block rows come from the same CI run on nominal devices at the three corners (`taskset
--c 0,1 bash .ci/run` on commit 400c287, whose whole-ADC figures agree with the hand runs). Figures in bold miss their limit and are open in `signoff/pending` with
+-c 0,1 bash .ci/run` on commit 6cae3f1, whose whole-ADC figures agree with the hand runs). Figures in bold miss their limit and are open in `signoff/pending` with
 the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -66,16 +66,16 @@ the reason.
 | ramp_monotonic | no reversal | 0, 0 | | |
 | analog_power | at most 1.0 mW | 0.402, 0.402 | | |
 | cal_done | 1 | 1, 1 | 1, 1 | 1, 1 |
-| centre_codes | 16 hits | 16, 16 | **15, 15** | **15**, 16 |
+| centre_codes | 16 hits | 16, 16 | **15, 15** | **15, 15** |
 | tile_decision | at most 2.0 ns | 0.63 to 0.91 | 1.10 to 1.56 | 0.54 to 0.72 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | 1, 1 | 1, 1 | 1, 1 |
-| clock_tree_power | at most 0.28 mW | 0.206, 0.207 | | |
-| capture_margin | at least 0 ns | 3.14, 3.30 | 2.28, 2.46 | 3.43, 3.59 |
-| analog_supply_wait | at least 2 uA | 45.1, 45.4 | 23.8, 24.5 | 110.2, 111.5 |
-| analog_supply_sweep | at least 50 uA | 1621, 1625 | 1376, 1381 | 2003, 2006 |
-| trip_mean | within 3 mV | -0.6, 0.2 | -1.9, -1.7 | **6.7, 5.9** |
-| trip_spread | at most 7.5 mV | **9.5, 8.7** | **8.8, 8.1** | **10.0, 8.8** |
-| sweep_bus_error (reported) | 0.1 mV | 0.30, 0.32 | 15.2, 15.4 | 0.13, 0.15 |
+| clock_tree_power | at most 0.28 mW | 0.206, 0.206 | | |
+| capture_margin | at least 0 ns | 3.26, 3.13 | 2.29, 2.43 | 3.44, 3.40 |
+| analog_supply_wait | at least 2 uA | 45.1, 45.4 | 23.9, 24.6 | 110.4, 111.7 |
+| analog_supply_sweep | at least 50 uA | 1620, 1625 | 1376, 1381 | 2003, 2007 |
+| trip_mean | within 3 mV | -0.5, -0.2 | -2.3, -1.7 | **6.9, 6.6** |
+| trip_spread | at most 7.5 mV | **9.8, 8.5** | **9.3, 8.8** | **9.9, 8.2** |
+| sweep_bus_error (reported) | 0.1 mV | 0.58, 0.50 | 14.5, 14.7 | 0.32, 0.37 |
 | comparator_decision | at most 1.5 ns | 0.68 | 1.10 | 0.58 |
 | comparator_energy | at most 60 fJ at tt | 51.3 | | |
 | comparator_gated | at most 10 fJ at tt | 5.57 | | |
@@ -91,7 +91,7 @@ Every adc run ends since the bench caps its step at 50 ps; with 1 ns most runs s
 'timestep too small' (see `doc/failures/adc-timestep-too-small.rst`). At tt the calibration
 keeps a comparator for every threshold closely enough for all 16 code centres on both
 draws. At ss_cold the DAC path leaves the bus up to 15 mV from its tap at the bottom of the
-range, and code 1 takes the code-0 centre. At ff_hot the recorded trips sit about 6 mV above
+range, and code 1 takes the code-0 centre. At ff_hot the recorded trips sit about 7 mV above
 their taps on average. The held bus swings by about 100 mV while the comparators decide, and
 the kick compensation on it does not yet hold every trip within 3 mV of its tap at every
 corner (see the notes on the kick compensation). `doc/runs.rst` gives the CPU time of every
