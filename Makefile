@@ -8,10 +8,10 @@ CELLS := comparator ladder_segment tap_switch input_mux clock_tree por select_dr
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist clean deps pytest test adc trip-shift signoff
+.PHONY: all netlist layout clean deps pytest test adc trip-shift signoff crossed-corners
 .SECONDEXPANSION:
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -23,6 +23,19 @@ $(BUILD)/netlist/%.spice: design/$$*/$$*.sch xschemrc
 	  --tcl 'set undo_type memory' -o $(abspath $(BUILD)/netlist) $*.sch > $(abspath $(BUILD)/netlist/$*.log) 2>&1
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+# draw the comparator tile in Magic, then mark its rppd bodies with EXTBlock for the kit's LVS
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: $(BUILD)/layout/tile.gds
+
+$(BUILD)/layout/tile.gds: layout/tile.tcl layout/add_extblock.py
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null > $(BUILD)/layout/tile.log 2>&1
+	@grep '^tile:' $(BUILD)/layout/tile.log
+	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/tile.log"; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@
 
 # install the Python packages the scripts and tests import
 deps:
@@ -37,11 +50,15 @@ adc: deps all
 	@cat $(BUILD)/adc-main/spec/adc_full/*/post.log
 
 # one comparator's trip under the calibration and the conversion pattern, on two cores
+# The cases are the firing group of the other 14 and a second firing comparator on the tap.
 trip-shift: all
-	signoff sim signoff/alnflash.toml trip_shift -j 2 --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/trip-shift
-	@for corner in tt ss_cold ff_hot; do \
-	  echo "== trip_shift $$corner"; \
-	  grep -h -E '^(calibration_offset|trip_shift)_' $(BUILD)/trip-shift/spec/trip_shift/$$corner/run.log; \
+	signoff sim signoff/alnflash.toml trip_shift -j 2 --corner tt,ss_cold,ff_hot --samples 0 \
+	  --at group=0,1 --at pair=0 --out $(BUILD)/trip-shift
+	signoff sim signoff/alnflash.toml trip_shift -j 2 --corner tt,ss_cold,ff_hot --samples 0 \
+	  --at group=0 --at pair=1 --out $(BUILD)/trip-shift-pair
+	@for run in $(BUILD)/trip-shift/spec/trip_shift/* $(BUILD)/trip-shift-pair/spec/trip_shift/*; do \
+	  echo "== trip_shift $$(basename $$run)"; \
+	  grep -h -E '^(calibration_offset|trip_shift)_' $$run/run.log; \
 	done
 
 # sign off every configuration, then list what is still open
@@ -59,3 +76,17 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/rtl.mk
+
+# crossed corners, outside CI: each block's shortest bench, row lines kept in build/crossed
+CROSSED_ALL := ss_fastrc_cold,ss_fastrc_hot,ff_slowrc_cold,ff_slowrc_hot,ff_fastrc_hot_low
+CROSSED_KIT := sf_cold,sf_hot,fs_cold,fs_hot
+crossed-corners: all
+	@mkdir -p $(BUILD)/crossed
+	@for bench in comparator por ladder aperture dac stress tile; do \
+	  corners=$(CROSSED_ALL); \
+	  case $$bench in comparator|aperture|dac) corners=$$corners,$(CROSSED_KIT);; esac; \
+	  echo "== crossed corners: $$bench at $$corners"; \
+	  signoff sim crossed/alnflash_crossed.toml $$bench --corner $$corners --samples 0 -j 2 \
+	    --out $(BUILD)/crossed/$$bench > $(BUILD)/crossed/$$bench.log 2>&1 || echo "$$bench: sim failed"; \
+	  grep -E '^row ' $(BUILD)/crossed/$$bench.log; \
+	done

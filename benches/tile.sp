@@ -6,6 +6,9 @@ alnflash comparator tile: clock to output at 10 mV overdrive
 * point, so every comparator output toggles on every decision.
 
 .include $ROOT/spice/tile.spice
+.include $ROOT/build/netlist/ladder_segment.spice
+.include $ROOT/build/netlist/clock_tree.spice
+.include $ROOT/build/netlist/input_mux.spice
 
 .param vdd=1.2 vrefp=1.05 vrefn=0.55
 .param tper=5n tedge0=20n trise=100p
@@ -62,8 +65,18 @@ xen0 en0 low vdda 0 sg13g2_inv_1
 xen1 en1 low vdda 0 sg13g2_inv_1
 xen2 en2 low vdda 0 sg13g2_inv_1
 
-* the rest of the DAC line: 20 more tile gates, estimated
-cdacrest dac 0 100f
+* the tile's lines outside it, estimated as in the comparator array
+cselline s 0 15f
+csbline sb 0 15f
+cenline0 en0 0 15f
+cenline1 en1 0 15f
+cenline2 en2 0 15f
+cdline0 d0 0 15f
+cdline1 d1 0 15f
+cdline2 d2 0 15f
+
+* the rest of the DAC line: 20 more tile gates and the line itself, estimated
+cdacrest dac 0 105f
 
 * clock through 50 ohm into the clock tree
 vclk clk_src 0 pulse(0 {vdd} {tedge0-trise/2} {trise} {trise} {tper/2-trise} {tper})

@@ -1,8 +1,10 @@
 alnflash trip shift: one comparator's trip in calibration and in conversion
 
 * A test comparator on the bus, with its reference on a tap of the ladder's Thevenin
-* impedance, fires with 14 comparators of group 0, one on each other threshold tap, as 15
-* fire in both modes. Its trip is found at the thresholds of 0.625, 0.8 and 0.975 V, once
+* impedance, fires with 14 comparators of one group, one on each other threshold tap, as 15
+* fire in both modes. With pair set, a second comparator on the test tap fires in
+* conversion in place of the neighbouring threshold's, as when a threshold takes a
+* neighbour's comparator. Its trip is found at the thresholds of 0.625, 0.8 and 0.975 V, once
 * with the DAC holding the tap's own quarter tap on the bus (calibration) and once with VIN
 * at the same voltage through 50 ohm (conversion). A bisection moves the test reference by
 * dv each second cycle and reads the decision, within one transient.
@@ -14,6 +16,8 @@ alnflash trip shift: one comparator's trip in calibration and in conversion
 .param tper=5n tedge0=20n trise=100p
 * cycles of settling at each phase, bisection steps and the search span
 .param nsettle=4 nsteps=10 span=32m
+* firing group of the other 14, and a second firing comparator on the test tap
+.param group=0 pair=0
 .param nphase={nsettle+2*nsteps}
 .param tstop={tedge0+6*nphase*tper+tper}
 
@@ -281,6 +285,10 @@ xrref ref_src ref 0 rppd w=1u l=2.1u m=1 b=0
 xcref ref 0 cap_cmim w=36.5u l=36.5u m=1
 xtest bus ref cclk en_test dtest dtestb vdda 0 comparator
 xdtest dtestcap dtest vdda 0 sg13g2_inv_1
+vpair enin_pair 0 {vdd}
+xenpair en_pair enin_pair vdda 0 sg13g2_inv_1
+xpair bus ref cclk en_pair dpair dpairb vdda 0 comparator
+xdpair dpaircap dpair vdda 0 sg13g2_inv_1
 
 * VIN through 50 ohm
 vvin vin_src 0 0.625
@@ -291,6 +299,7 @@ rvin vin_src vin 50
 .tran 0.25n {tstop} 0 100p
 
 .csparam tper={tper} tedge0={tedge0} nsettle={nsettle} nsteps={nsteps} span={span} vdd={vdd}
+.csparam group={group} pair={pair}
 .control
 set num_threads=1
 save v(dtest) v(bus) v(ref) v(clk) v(xarray.t12) v(xarray.t40) v(xarray.t68)
@@ -310,6 +319,17 @@ while phase < 6
   end
   let phase = phase + 1
 end
+* enable the chosen group for the first phase, threshold 1 left to the test comparator
+let i = 0
+while i < 45
+  let value = vdd
+  if i - 3*floor(i/3) = group & i <> group
+    let value = 0
+  end
+  alter ven$&i dc = $&value
+  let i = i + 1
+end
+
 run
 
 * phases: thresholds 1, 8 and 15, each in calibration and then in conversion
@@ -366,12 +386,19 @@ while phase < 6
     let threshold = thresholds[floor(phase/2)]
     let level = taps[floor(phase/2)]
     let conversion = phase - 2*floor(phase/2)
-    let own = 3*(threshold - 1)
+    let own = 3*(threshold - 1) + group
+    let lent = own + 3
+    if threshold = 15
+      let lent = own - 3
+    end
     let i = 0
     while i < 45
       let value = vdd
-      if i - 3*floor(i/3) = 0 & i <> own
+      if i - 3*floor(i/3) = group & i <> own
         let value = 0
+      end
+      if i = lent & pair*conversion = 1
+        let value = vdd
       end
       alter ven$&i dc = $&value
       let i = i + 1
@@ -385,6 +412,8 @@ while phase < 6
       alter vs$&j dc = $&value
       let j = j + 1
     end
+    let value = vdd*(1 - pair*conversion)
+    alter vpair dc = $&value
     let value = vdd*(1 - conversion)
     alter vq3 dc = $&value
     alter vcal dc = $&value

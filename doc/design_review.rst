@@ -58,8 +58,12 @@ Findings on the first plan
      - major
      - A power-on reset releases the engine once per supply ramp. Unused states restart,
        the selection is 15 indices, and the sum saturates.
-     - The por bench (row por_startup). The adc bench starts from a supply ramp with RECAL
-       low and prints por_release_ns. The logic testbench starts from scrambled registers.
+     - The por bench (row por_startup), from four other initial states of its own nodes
+       (row por_states) and through a power cycle to 0 V (row por_power_cycle). A dip to
+       0.5 V does not assert por_n (reported row por_brownout, pending), and at slow
+       transistors with fast passives, 1.08 V and 125 C the block never releases (crossed
+       corners, pending). The adc bench starts from a supply ramp with RECAL low and
+       prints por_release_ns. The logic testbench starts from scrambled registers.
    * - DR6
      - The run was too short for the centre codes, and the CI time did not close.
      - major
@@ -126,9 +130,11 @@ Findings on the second revision
      - Transmission gates are in weak inversion at the bottom of the range at ss_cold.
      - critical
      - Bootstrapped mux legs and boosted tap-mux gates.
-     - A select driver on each of the 25 tap-mux lines lifts the NMOS gates about 0.45 V
-       above VDD. The bootstrapped mux legs were tried and not taken (see the note on
-       them). The aperture and dac benches print the figures, and their rows are pending.
+     - A select driver on each of the 25 tap-mux lines lifts the NMOS gates 0.34 to 0.55 V
+       above VDD. Bootstrapped mux legs were tried three times and not taken (see the notes
+       on them): the second try met the aperture targets (3.0, 5.7 and 1.6 ps) but its
+       pedestals differ by 4.7 to 7.9 mV. The aperture and dac benches print the figures,
+       and their rows are pending.
    * - DR12
      - The DAC path leaves a steady error of about 4 mV at tt.
      - major
@@ -150,8 +156,8 @@ Findings on the second revision
      - Comparator offset sigma about 10 mV against 7.5 mV.
      - major
      - Larger cross-coupled devices and a narrower tail.
-     - Hand runs of the comparator bench over 16 seeds. The seeded offset row is later
-       work (pending).
+     - The offset bench's search on 16 seeded samples at each corner (row
+       comparator_offset_sigma): 6.98 mV at tt, 6.91 mV at ss_cold and 7.10 mV at ff_hot.
    * - DR15
      - References and VIN ahead of the supply forward-bias the switches.
      - minor
@@ -162,16 +168,19 @@ Findings on the second revision
      - major
      - Equal firing counts in both modes, and a kick compensation capacitor from cclk to
        the bus (see the note on the kick of the firing group).
-     - The trip_shift bench. Firing patterns with few and with most comparators deciding 1
-       are later work.
+     - The trip_shift bench at 0.625 V (few of the others decide 1) and 0.975 V (most
+       decide 1), with the other 14 of group 0 or of group 1 firing (``make
+       trip-shift``).
    * - DR17
      - The DAC does not settle in one track phase.
      - major
      - A DAC time constant of at most 0.5 ns and boosted select lines.
      - Select drivers on the 25 lines and the hold capacitor halved to 0.24 pF. The dac
-       bench with one firing a step prints residual_mv (row dac_residual, pending), and
-       the adc bench prints bus_error_mv. The residual against the firing comparator's own
-       tap needs comparators in the dac bench, which is later work.
+       bench fires one comparator on tap 40 at every step and prints residual_mv against
+       the selected tap (row dac_residual: 0.24, 3.01 and 0.118 mV at tt, ss_cold and
+       ff_hot) and residual_own_tap_mv against the firing comparator's own tap (row
+       dac_residual_own_tap: 0.65, 3.80 and 0.70 mV), both pending, and the two-cycle
+       fallback (0.35, 0.26 and 0.18 mV). The adc bench prints bus_error_mv.
    * - DR18
      - Firing counts matched for one group only.
      - major
@@ -193,7 +202,10 @@ Findings on the second revision
      - The bootstrapped VIN leg overstresses its oxide on a large step.
      - minor
      - The bootstrapped gate rises no faster than the bus follows.
-     - Later work, with the bootstrapped legs.
+     - The second try's stress bench (full-scale 97.65625 MHz sine, ff_hot) read 1.14 V on
+       the switch but 1.49 V on a bootstrap device; that mux is not in the core. The dac
+       bench prints select_oxide_max_v for every boosted device of the select drivers and
+       tap gates (row select_oxide: 1.344 V at ff_hot, pending).
    * - DR22
      - Twelve comparators beyond the input range almost never serve.
      - major
@@ -206,7 +218,8 @@ Findings on the second revision
      - Conversion can fire two comparators on one tap.
      - major
      - A tap moves at most 0.1 mV for one firing comparator, or a refinement pass.
-     - Later work, with the trip_shift bench's one- and two-firing cases.
+     - The trip_shift bench's pair case fires a second comparator on the test tap in
+       conversion, in place of the neighbouring threshold's (``make trip-shift``).
 
 Findings on the third revision
 ------------------------------

@@ -259,6 +259,14 @@ on the machine.
      - about 1.5
    * - trip_shift (``make trip-shift``), with the 100 ps cap
      - 13.4 at tt, 13.6 at ss_cold, 14.5 at ff_hot
+   * - offset, 16 seeded samples a corner (row comparator_offset_sigma), ``-j 2``
+     - about 0.06 a sample; 30 s of wall time a corner
+   * - por, four initial states, both ramps, and the dip to 0 V and to 0.5 V
+     - under 0.1 a run; about a minute for the 20 runs of a corner at ``-j 2``
+
+``signoff sim signoff/alnflash.toml offset --corner CORNER --samples 16 -j 2`` gave an
+offset sigma of 6.98 mV at tt, 6.91 mV at ss_cold and 7.10 mV at ff_hot, over the same 16
+seeds at each corner.
 
 ``make trip-shift`` on the tree with the MOS kick compensation gave these trips less their
 taps (calibration mode) and calibration-to-conversion shifts, in mV at 0.625, 0.8 and

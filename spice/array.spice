@@ -41,4 +41,139 @@ xtile20 t76 refp qs0 qs1 qs2 qs3 qsb0 qsb1 qsb2 qsb3 s20 sb20 dac vdda vssa end_
 * DAC step 0, the VREFN tap itself
 * Its quarter gates are held on, so s0 alone selects VREFN whatever the quarter lines show.
 xswitch0 refn refn refn refn vdda vdda vdda vdda vssa vssa vssa vssa s0 sb0 dac vdda vssa tap_switch
+* estimated wires outside the tiles
+* select line and its complement from each select driver: about 100 um each
+cselline1 s1 vssa 15f
+csbline1 sb1 vssa 15f
+cselline2 s2 vssa 15f
+csbline2 sb2 vssa 15f
+cselline3 s3 vssa 15f
+csbline3 sb3 vssa 15f
+cselline4 s4 vssa 15f
+csbline4 sb4 vssa 15f
+cselline5 s5 vssa 15f
+csbline5 sb5 vssa 15f
+cselline6 s6 vssa 15f
+csbline6 sb6 vssa 15f
+cselline7 s7 vssa 15f
+csbline7 sb7 vssa 15f
+cselline8 s8 vssa 15f
+csbline8 sb8 vssa 15f
+cselline9 s9 vssa 15f
+csbline9 sb9 vssa 15f
+cselline10 s10 vssa 15f
+csbline10 sb10 vssa 15f
+cselline11 s11 vssa 15f
+csbline11 sb11 vssa 15f
+cselline12 s12 vssa 15f
+csbline12 sb12 vssa 15f
+cselline13 s13 vssa 15f
+csbline13 sb13 vssa 15f
+cselline14 s14 vssa 15f
+csbline14 sb14 vssa 15f
+cselline15 s15 vssa 15f
+csbline15 sb15 vssa 15f
+cselline16 s16 vssa 15f
+csbline16 sb16 vssa 15f
+cselline17 s17 vssa 15f
+csbline17 sb17 vssa 15f
+cselline18 s18 vssa 15f
+csbline18 sb18 vssa 15f
+cselline19 s19 vssa 15f
+csbline19 sb19 vssa 15f
+cselline20 s20 vssa 15f
+csbline20 sb20 vssa 15f
+* DAC line: one tile pitch (about 30 um) a tile, 20 tiles
+cdacline dac vssa 100f
+* decision and enable lines to the logic: about 100 um each
+cdline0 d0 vssa 15f
+cenline0 en0 vssa 15f
+cdline1 d1 vssa 15f
+cenline1 en1 vssa 15f
+cdline2 d2 vssa 15f
+cenline2 en2 vssa 15f
+cdline3 d3 vssa 15f
+cenline3 en3 vssa 15f
+cdline4 d4 vssa 15f
+cenline4 en4 vssa 15f
+cdline5 d5 vssa 15f
+cenline5 en5 vssa 15f
+cdline6 d6 vssa 15f
+cenline6 en6 vssa 15f
+cdline7 d7 vssa 15f
+cenline7 en7 vssa 15f
+cdline8 d8 vssa 15f
+cenline8 en8 vssa 15f
+cdline9 d9 vssa 15f
+cenline9 en9 vssa 15f
+cdline10 d10 vssa 15f
+cenline10 en10 vssa 15f
+cdline11 d11 vssa 15f
+cenline11 en11 vssa 15f
+cdline12 d12 vssa 15f
+cenline12 en12 vssa 15f
+cdline13 d13 vssa 15f
+cenline13 en13 vssa 15f
+cdline14 d14 vssa 15f
+cenline14 en14 vssa 15f
+cdline15 d15 vssa 15f
+cenline15 en15 vssa 15f
+cdline16 d16 vssa 15f
+cenline16 en16 vssa 15f
+cdline17 d17 vssa 15f
+cenline17 en17 vssa 15f
+cdline18 d18 vssa 15f
+cenline18 en18 vssa 15f
+cdline19 d19 vssa 15f
+cenline19 en19 vssa 15f
+cdline20 d20 vssa 15f
+cenline20 en20 vssa 15f
+cdline21 d21 vssa 15f
+cenline21 en21 vssa 15f
+cdline22 d22 vssa 15f
+cenline22 en22 vssa 15f
+cdline23 d23 vssa 15f
+cenline23 en23 vssa 15f
+cdline24 d24 vssa 15f
+cenline24 en24 vssa 15f
+cdline25 d25 vssa 15f
+cenline25 en25 vssa 15f
+cdline26 d26 vssa 15f
+cenline26 en26 vssa 15f
+cdline27 d27 vssa 15f
+cenline27 en27 vssa 15f
+cdline28 d28 vssa 15f
+cenline28 en28 vssa 15f
+cdline29 d29 vssa 15f
+cenline29 en29 vssa 15f
+cdline30 d30 vssa 15f
+cenline30 en30 vssa 15f
+cdline31 d31 vssa 15f
+cenline31 en31 vssa 15f
+cdline32 d32 vssa 15f
+cenline32 en32 vssa 15f
+cdline33 d33 vssa 15f
+cenline33 en33 vssa 15f
+cdline34 d34 vssa 15f
+cenline34 en34 vssa 15f
+cdline35 d35 vssa 15f
+cenline35 en35 vssa 15f
+cdline36 d36 vssa 15f
+cenline36 en36 vssa 15f
+cdline37 d37 vssa 15f
+cenline37 en37 vssa 15f
+cdline38 d38 vssa 15f
+cenline38 en38 vssa 15f
+cdline39 d39 vssa 15f
+cenline39 en39 vssa 15f
+cdline40 d40 vssa 15f
+cenline40 en40 vssa 15f
+cdline41 d41 vssa 15f
+cenline41 en41 vssa 15f
+cdline42 d42 vssa 15f
+cenline42 en42 vssa 15f
+cdline43 d43 vssa 15f
+cenline43 en43 vssa 15f
+cdline44 d44 vssa 15f
+cenline44 en44 vssa 15f
 .ends comparator_array

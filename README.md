@@ -100,7 +100,7 @@ run, and `doc/design_review.rst` the review's findings with the run that covers 
 ## Setting up and running
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` and the open tools that the
-build calls (xschem, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys) on `PATH`,
+build calls (xschem, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, KLayout's Python module) on `PATH`,
 and the sign-off command `signoff`. The project uses `signoff` to judge every figure: only
 a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that what
 failed is on the list in `signoff/pending`.
@@ -131,7 +131,9 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 | `benches/` | ngspice testbenches, one for each bench in `signoff/alnflash.toml` |
 | `scripts/` | Measurements that the benches' figures come from, and the generator of the logic interface |
 | `tests/` | Tests of the measurements and the logic testbench, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `layout/` | The comparator tile drawn by a Magic Tcl script (`make layout` writes `build/layout/tile.gds`) |
+| `signoff/` | The sign-off configurations (the macro, and the drawn tile of kind analog), the locked limits and the list of open items |
+| `crossed/` | The crossed corners, run outside CI by `make crossed-corners` |
 | `doc/` | Design review, run table and design notes |
 
 ## Testbenches
@@ -140,12 +142,13 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 |---|---|---|
 | adc | The whole macro: supply ramp with RECAL low, power-on reset, calibration over steps 6 to 74, a 32-sample half-LSB ramp and the 16 code centres at 200 MS/s | cal_done, ramp_codes, ramp_reversals, centre_hits, analog_power_mw, clock_tree_mw, idd_wait_ua, idd_sweep_ua, bus_error_mv, trip_mean_mv, trip_spread_mv, tap1_shift_mv to tap15_shift_mv, capture_margin_ns |
 | tile | Tile 3 on the full ladder, its bus driven through the input mux and clock tree, each comparator at 10 mV above and below the tile's trip | clk_to_out_ns |
-| por | Supply ramps of 100 ns and 1 ms | releases, release_vdd |
-| comparator | One comparator on a held bus and a ladder tap | decision_ns, energy_fj, gated_fj, clock_fj, offset_mv, solver_trip_mv |
+| por | Supply ramps of 100 ns and 1 ms, starts from four other states of the block's own nodes, and a 1 us supply dip to 0 V and to 0.5 V after the release | releases, release_vdd |
+| comparator | One comparator on a held bus and a ladder tap | decision_ns, energy_fj, gated_fj, gated_low, powerup_low, memory_errors, clock_fj, offset_mv, solver_trip_mv |
+| offset | The comparator bench's offset search alone, run on 16 seeded mismatch samples | offset_mv |
 | ladder | The 80-unit ladder between its references | thevenin_ohm, tap_error_mv |
 | aperture | Clock tree and input mux with a 120 mV/ns input ramp at three levels, and a second mux held from the ladder through the tap mux | aperture_spread_ps, hold_lead_ps, hold_lag_ps, pedestal_vin_625_mv to pedestal_dac_975_mv, pedestal_difference_mv |
 | dac | Ladder, tap mux with its select drivers, input mux and clock tree, four settle cycles and then one quarter tap a cycle from step 28 to 52 as the engine sweeps | residual_mv, residual_static_mv, line_high_min_v, line_high_max_v, line_rise_ns |
-| trip_shift | One comparator's trip in calibration and in conversion at 0.625, 0.8 and 0.975 V, by a bisection within one transient, about 14 minutes a corner (`make trip-shift`, not run in CI) | calibration_offset_625_mv to calibration_offset_975_mv, trip_shift_625_mv to trip_shift_975_mv |
+| trip_shift | One comparator's trip in calibration and in conversion at 0.625, 0.8 and 0.975 V, by a bisection within one transient, with the other 14 of group 0 or group 1 firing and, in conversion, one or two firing on the test tap, about 14 minutes a case and corner (`make trip-shift`, not run in CI) | calibration_offset_625_mv to calibration_offset_975_mv, trip_shift_625_mv to trip_shift_975_mv |
 
 ## What is open
 
