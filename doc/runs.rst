@@ -143,10 +143,25 @@ six runs at once with one to three other ngspice runs on the machine.
    * - The same with the step capped at 50 ps
      - all six
      - 30.6 to 31.8 (about 30)
-   * - The same with the smooth clock (the adc bench now, commit 6cae3f1), with the two
+   * - The same with the smooth clock (commit 6cae3f1), with the two
        first runs of CI on the other two cores
      - all six
      - 22.5 to 24.0
+   * - The drawn tile's extraction in all 15 places (2497 MOSFETs), the select driver widened
+       for speed, commit eb8d84d, with two block-bench runs on the other two cores
+     - all six
+     - 47 (about the same)
+
+The drawn tile's runs (commit eb8d84d): all six calibrate; the ramp gives 15 and 16 codes at
+tt without a reversal; the code centres hit 14 and 14 at tt, 10 and 12 at ss_cold and 15 and
+15 at ff_hot. The recorded trips less their taps average -8.7 and -10.2 mV at tt, -4.4 and
+-6.6 mV at ss_cold and -6.2 and -9.1 mV at ff_hot, with spreads of 11.9, 11.0 | 15.5, 14.8 |
+10.5, 9.7 mV, and the per-tap shift grows negative toward the top of the ladder. The bus lies
+5.5, 5.3 | 41.1, 40.5 | 1.8, 1.8 mV from the selected tap, and the capture margin is 2.10,
+2.12 | -0.28, -0.09 | 2.00, 2.52 ns. The analog power at tt is 0.830 mW, the clock tree's
+share 0.587 mW. The analog supply reads 62, 63 | 33, 33 | 154, 136 uA in the wait and 2271,
+2279 | 1949, 1961 | 2905, 2907 uA in the sweep. The note on the drawn tile's wire in the
+whole ADC gives the cause.
 
 The smooth clock's runs: all six calibrate; the ramp gives 16 codes without a reversal at
 tt on both draws; the code centres hit 16 and 16 at tt, 15 and 15 at ss_cold and 15 and 15 at
