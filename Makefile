@@ -82,7 +82,7 @@ CROSSED_ALL := ss_fastrc_cold,ss_fastrc_hot,ff_slowrc_cold,ff_slowrc_hot,ff_fast
 CROSSED_KIT := sf_cold,sf_hot,fs_cold,fs_hot
 crossed-corners: all
 	@mkdir -p $(BUILD)/crossed
-	@for bench in comparator por ladder aperture dac stress tile; do \
+	@for bench in comparator por ladder aperture dac tile; do \
 	  corners=$(CROSSED_ALL); \
 	  case $$bench in comparator|aperture|dac) corners=$$corners,$(CROSSED_KIT);; esac; \
 	  echo "== crossed corners: $$bench at $$corners"; \

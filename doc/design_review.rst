@@ -211,9 +211,9 @@ Findings on the second revision
      - major
      - 45 comparators, three on each threshold tap.
      - The array, logic and adc bench have 45 comparators. The centre_codes row, pending:
-       14 of 16 on both samples at tt before the select drivers, and with them the runs at
-       tt stop before conversion (see the notes on the calibration bias and on 'timestep too
-       small').
+       16 and 16 of 16 at tt, 15 and 15 at ss_cold and 15 and 15 at ff_hot on the schematic
+       tile (commit 6cae3f1), and 14 and 14, 10 and 12, 15 and 15 on the drawn tile's
+       extraction (commit eb8d84d, see the note on the drawn tile's wire in the whole ADC).
    * - DR23
      - Conversion can fire two comparators on one tap.
      - major
@@ -269,7 +269,8 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - The run table gives each adc run's CPU minutes and the CI time on two CPUs: 73.4
        minutes against 110 with the clock written without breakpoints (111.9 before), with
        runs of 20.8 to 23.9 minutes against 20 (open in ``signoff/pending`` as
-       adc_run_budget).
+       adc_run_budget). With the drawn tile's extraction (2497 MOSFETs) a run takes about
+       47 minutes.
    * - DR28
      - The first-cut input path's delay spread costs 7.7 dB at ss_cold.
      - major

@@ -16,7 +16,7 @@ The picture leaves out the capacitor plates and the top metal. It is made by
 Floorplan
 ---------
 
-The tile is 133.0 um wide and 42.0 um high, so a column of 20 tiles along the ladder is
+The tile is 145.0 um wide and 42.0 um high, so a column of 20 tiles along the ladder is
 840 um high. Tile j's upper edge abuts tile j+1's lower edge. Every through line is a
 Metal4 line over the full height at the same x, and the ladder line leaves the upper edge
 (``top``) at the x where it enters the lower edge (``bot``).
@@ -30,20 +30,20 @@ Metal4 line over the full height at the same x, and the ladder line leaves the u
    * - Lanes of ``vssa``, ``bus``, ``vdda``, ``cclk`` and the tap line to the inputs
      - 0.7 to 5.2
      - 0 to 42.0
-   * - Comparators 0, 1 and 2, 29.0 um each
-     - 5.8 to 92.8
-     - 0.8 to 23.3
+   * - Comparators 0, 1 and 2, 33.0 um each
+     - 5.8 to 104.8
+     - 0.8 to 24.0
    * - Tap switches (five transmission gates)
-     - 94.3 to 113.2
+     - 106.3 to 125.2
      - 0.8 to 32.1
    * - Ladder units, stacked from ``bot`` up at a 4.12 um pitch
-     - 113.8 to 125.8
+     - 125.8 to 137.8
      - 8.1 to 24.3
    * - Decoupling capacitor (Metal5 and TopMetal1, over the switches and units)
-     - 94.6 to 132.3
+     - 106.6 to 144.3
      - 0.6 to 38.3
    * - Side lines to the logic (``d0`` to ``d2``, ``en0`` to ``en2``, ``s``, ``sb``)
-     - 0 to 123.0
+     - 0 to 135.0
      - 32.7 to 40.7
 
 .. list-table::
@@ -54,16 +54,16 @@ Metal4 line over the full height at the same x, and the ladder line leaves the u
      - Place
    * - ``bot``, ``top``
      - Metal4
-     - x = 123.02, lower and upper edge
+     - x = 135.02, lower and upper edge
    * - ``vssa``, ``bus``, ``vdda``, ``cclk``
      - Metal4
      - x = 1.0, 2.0, 3.0, 4.0, through
    * - ``vssa``, ``vdda`` (second pair, joined inside the tile)
      - Metal4
-     - x = 95.1, 96.0, through
+     - x = 107.1, 108.0, through
    * - ``qs0`` to ``qs3``, ``qsb0`` to ``qsb3``, ``dac``
      - Metal4
-     - x = 96.9 to 104.1 in steps of 0.9, through
+     - x = 108.9 to 116.1 in steps of 0.9, through
    * - ``d2``, ``d1``, ``d0``
      - Metal3
      - left edge, y = 32.73, 34.23, 35.73
@@ -80,9 +80,9 @@ the Metal1 and Via1 spacing there.
 
 The comparator has three channels: below the NMOS row, between the rows and above the
 PMOS row. The StrongARM devices (M1 to M12 and the dummies) face their sources and drains
-to the middle channel and their gates outwards, while the latch and clock gate (M13 to
-M25) face their gates to the middle. The nodes ``xp``, ``xn`` and ``tail`` therefore never
-leave the middle channel, and ``outp`` and ``outn`` leave it only through one jumper
+to the middle channel and their gates outwards, while the latch, the clock gate and the
+output drivers (M13 to M31) face their gates to the middle. The nodes ``xp``, ``xn`` and
+``tail`` therefore never leave the middle channel, and ``outp`` and ``outn`` leave it only through one jumper
 each to the cross-coupled gates of M5, M6, M7 and M8. A track runs only over the span of
 its own stubs and jumper, so a slot of the channel carries a latch net wherever the core's
 net in that slot does not reach. The script stops with an error when two stubs of
@@ -107,10 +107,18 @@ three comparators and are tapped at the lanes. The slots marked free are empty o
 core and carry latch nets beside it. The latch PMOS devices M19, M21 and M23 sit straight
 above M20, M22 and M24, whose gates they share, so that their gate stubs meet.
 
+Each decision keeps to its own side of the core. M26, M27 and the driver M30 stand left
+of M17, M13 and M14, so that ``decide_p`` and ``decide_pb`` never cross the core, and
+M28, M29 and M31 stand right of M15, M16 and M18 for ``decide_n``. The drain of M30 is
+``q``, but it has its own jumper straight up to the decision line, which passes over it on
+the way to the left edge, so that ``q`` needs no track across the core. The NMOS row
+starts 2.3 um into the comparator, because left of the centre the PMOS row gained two
+devices and the NMOS row only one.
+
 Matching
 --------
 
-The three comparators are drawn by one procedure at a 29.0 um pitch in the same
+The three comparators are drawn by one procedure at a 33.0 um pitch in the same
 orientation, so they see the same wiring. The core is mirrored about the gap between M5
 and M6 (and between M7 and M8 above), with M5, M7, M9 and M11 on the left and their
 partners on the right. The
@@ -124,17 +132,19 @@ span and the mirror image of its partner's, so both halves carry equal track len
 ``outp`` and ``xn``, and ``xp`` and ``outn``, are neighbours, and the other side of each is
 a free slot, so every half sees the same kind of neighbour. The clock and the bus lie in
 the outer channels, separated from the output tracks by supply tracks, and never run
-beside an internal node. The side lines ``d0`` to ``d2`` keep two empty tracks either
-side, because each runs for most of the tile and a decision is driven up by a 0.2 um
-PMOS.
+beside an internal node. No decision node runs beside an output track over the core.
+A ``decide_p`` track there put 1.8 fF on ``outn`` alone, and the bench then found every
+trip at the lowest step of its search. The side lines ``d0`` to ``d2`` keep two empty
+tracks either side, because each runs for most of the tile and its wire sets how fast
+``q`` moves.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - Drawn
-   * - Comparator devices (25 in each of three)
-     - 81, with M3 and M4 drawn as two halves each
+   * - Comparator devices (31 in each of three)
+     - 99, with M3 and M4 drawn as two halves each
    * - Input pair dummies
      - 6
    * - Tap switch transmission gates (24 um, four fingers)
@@ -161,25 +171,25 @@ its gate on the bus, rebuilds the layout and expects LVS to fail.
    * - LVS (Magic and netgen against ``spice/tile.spice``)
      - match
    * - Extraction (``signoff extract signoff/alnflash_tile.toml tile``)
-     - 801 fF of wiring
+     - 874 fF of wiring
    * - Planted fault (input pair gate on the bus)
      - caught by LVS
    * - tile_decision at tt
-     - 1.11 to 1.60 ns, trip 23 mV below the tap
+     - 1.05 to 1.12 ns, trip 21 mV below the tap
    * - tile_decision at ff_hot
-     - 0.92 to 1.24 ns, trip 23 mV below the tap
+     - 0.84 to 0.89 ns, trip 23 mV below the tap
    * - tile_decision at ss_cold
-     - 2.10 to 2.69 ns against 2.0 ns, trip 15 mV below the tap
+     - 1.96 to 1.98 ns against 2.0 ns, trip 15 mV below the tap
 
-The row is met at tt and ff_hot and missed at ss_cold, where the schematic tile itself
-takes 1.10 to 1.56 ns. Most of the added time lies in the latch, whose 0.2 um devices
-drive the wire of ``decide_p``, ``decide_n`` and the decision lines. At tt and ff_hot the
-tile already reads high at the lowest step of the bench's search (23 mV below the tap),
-so its trip may lie lower still, and the square wave of the second pass is centred on
-that step.
+The row is met at all three corners, at ss_cold by 15 ps. Of the 1.96 to 1.98 ns there,
+about 1.0 ns passes before the core output reaches half swing, and about 0.55 ns more
+before ``decide_p`` or ``decide_n`` follows, because the inverter's PMOS conducts only
+once the slowly falling output is near the middle of the supply. At ff_hot the tile
+already reads high at the lowest step of the bench's search (23 mV below the tap), so its
+trip may lie lower still, and the square wave of the second pass is centred on that step.
 
 The three comparators carry the same wire within 0.1 fF. For comparator 0 the extraction
-gives:
+gives, summed over every capacitor on the net:
 
 .. list-table::
    :header-rows: 1
@@ -187,15 +197,17 @@ gives:
    * - Node
      - Wire (fF)
    * - ``xp``, ``xn``
-     - 5.04, 4.60
+     - 5.12, 4.68
    * - ``outp``, ``outn``
-     - 6.64, 6.63
+     - 6.86, 6.88
    * - ``tail``, ``mid``
-     - 6.62, 1.43
+     - 7.28, 1.39
    * - ``decide_p``, ``decide_n``
-     - 2.57, 3.09
+     - 4.38, 4.80
+   * - ``decide_pb``, ``decide_nb``
+     - 3.53, 4.38
    * - ``d0``, ``d1``, ``d2`` (with the side lines)
-     - 10.6, 12.5, 14.1
+     - 13.3, 15.2, 17.2
 
 ``xp`` and ``xn`` have tracks of equal length, but the input pair is not mirrored
 between them (``xp`` drains its outer halves, ``xn`` its inner ones), and the extraction

@@ -21,14 +21,21 @@ set jumper_pitch 0.8
 set device_gap 0.5
 set narrow_finger 0.58
 
+# The NMOS row starts 2.3 um into the comparator, so that the PMOS row, which gained two
+# devices left of the centre where the NMOS row gained one, still starts inside it.
+set nmos_start 2.3
+
 # comparator devices: name, model, w, l, drain, gate, source, gate side
 # The StrongARM devices turn their sources and drains to the middle channel and the latch
 # turns its gates there, so that xp, xn and tail never leave that channel. The core is
 # mirrored about the gap between m5 and m6, and between m7 and m8 above it, with the
-# input pair around m5 and m6 so that the cross-coupled gates meet at the centre.
+# input pair around m5 and m6 so that the cross-coupled gates meet at the centre. The
+# inverter on each decision and its output driver stand beside that decision's own
+# devices, so that decide_p stays left of the core and decide_n right of it.
 set comparator_nmos [list \
-    m17 nmos 0.6 0.13 qb decide_p vss top \
-    m13 nmos 0.2 0.13 decide_p outp vss top \
+    m26 nmos 0.4 0.13 decide_pb decide_p vss top \
+    m17 nmos 0.3 0.13 qb decide_p vss top \
+    m13 nmos 0.15 0.13 decide_p outp vss top \
     dummy0 nmos $pair_w/2 $pair_l vss vss vss bottom \
     m3a nmos $pair_w/2 $pair_l tail inp xp bottom \
     m4a nmos $pair_w/2 $pair_l xn inn tail bottom \
@@ -37,30 +44,35 @@ set comparator_nmos [list \
     m4b nmos $pair_w/2 $pair_l tail inn xn bottom \
     m3b nmos $pair_w/2 $pair_l xp inp tail bottom \
     dummy1 nmos $pair_w/2 $pair_l vss vss vss bottom \
-    m15 nmos 0.2 0.13 vss outn decide_n top \
-    m18 nmos 0.6 0.13 q decide_n vss top \
+    m15 nmos 0.15 0.13 vss outn decide_n top \
+    m18 nmos 1.2 0.13 q decide_n vss top \
+    m28 nmos 0.3 0.13 decide_nb decide_n vss top \
     m2 nmos 0.4 0.13 tail en mid bottom \
     m1 nmos 0.4 0.13 mid clk vss bottom \
     m20 nmos 0.15 0.26 q qb vss top \
     m22 nmos 0.15 0.26 qb q vss top \
     m24 nmos 0.15 0.13 clear en vss top \
-    m25 nmos 0.6 0.13 q clear vss top]
+    m25 nmos 0.4 0.13 q clear vss top]
 set comparator_pmos [list \
-    m14 pmos 0.3 0.13 decide_p outp en bottom \
+    m30 pmos 1 0.13 q_driver decide_pb vdd bottom \
+    m27 pmos 0.2 0.13 decide_pb decide_p vdd bottom \
+    m14 pmos 0.85 0.13 decide_p outp en bottom \
     m9 pmos 0.3 0.13 outp clk vdd top \
     m11 pmos 0.3 0.13 vdd clk xp top \
     m7 pmos 0.4 0.3 vdd outn outp top \
     m8 pmos 0.4 0.3 outn outp vdd top \
     m12 pmos 0.3 0.13 xn clk vdd top \
     m10 pmos 0.3 0.13 vdd clk outn top \
-    m16 pmos 0.3 0.13 en outn decide_n bottom \
+    m16 pmos 0.85 0.13 en outn decide_n bottom \
+    m29 pmos 0.2 0.13 decide_nb decide_n vdd bottom \
+    m31 pmos 0.8 0.13 qb decide_nb vdd bottom \
     m23 pmos 0.3 0.13 clear en clk bottom \
     m19 pmos 0.2 0.13 q qb vdd bottom \
     m21 pmos 0.2 0.13 qb q vdd bottom]
 
 # devices left of the centre line
-set core_left {m17 m13 dummy0 m3a m4a m5}
-set core_left_pmos {m14 m9 m11 m7}
+set core_left {m26 m17 m13 dummy0 m3a m4a m5}
+set core_left_pmos {m30 m27 m14 m9 m11 m7}
 
 # comparator track slots, bottom up, in the channel below the NMOS row, between the rows and
 # above the PMOS row
@@ -82,7 +94,9 @@ set mirrored {xp xn outp outn}
 set latch_stacks {m19 m20 m21 m22 m23 m24}
 
 # jumper of each latch net, next to one of its devices
-set latch_jumpers {decide_p m17 decide_n m18 qb m20 q m22 en m2 clear m25}
+# The drain of m30 is q, taken by its own jumper straight up to the decision line, which
+# passes over it on its way to the left edge, so that q needs no track across the core.
+set latch_jumpers {decide_p m17 decide_n m18 qb m20 q m22 en m2 clear m25 decide_pb m26 decide_nb m28 q_driver m30}
 
 # tap switch devices
 set switch_nmos [list \
@@ -106,7 +120,7 @@ set switch_tracks {
 
 # lines along the side, bottom up
 # The decision lines keep an empty track either side, because each runs beside its
-# neighbour for most of the tile and a decision rises through a 0.2 um PMOS.
+# neighbour for most of the tile, and its own wire sets how fast q rises and falls.
 set corridor {d2 - - d1 - - d0 - - en2 en1 en0 sb s vssa top vdda}
 
 # helpers
@@ -434,13 +448,13 @@ proc stub_clashes {stubs others} {
 # Draw comparator k from x0: rows, stubs, slot tracks and jumpers.
 proc draw_comparator {x0 k} {
     global comparator_nmos comparator_pmos comparator_slots comparator_plan shared_nets mirrored
-    global latch_jumpers latch_stacks jumper_pitch device_x core_centre pmos_start comparator_width corridor_y
+    global latch_jumpers latch_stacks jumper_pitch device_x core_centre nmos_start pmos_start comparator_width corridor_y
     set plan $comparator_plan
     set slots $comparator_slots
     set centre [expr {$x0 + $core_centre}]
 
     # place the rows, each latch PMOS straight above its NMOS partner
-    lassign [device_row $comparator_nmos 1 each [expr {$x0 + 1.2}] [dict get $plan nrow]] nterminals
+    lassign [device_row $comparator_nmos 1 each [expr {$x0 + $nmos_start}] [dict get $plan nrow]] nterminals
     set row {}
     set stacked {}
     foreach {name model w l drain gate_net source side} $comparator_pmos {
@@ -588,7 +602,7 @@ proc draw_comparator {x0 k} {
             }
         }
         if {$net eq "en"} {lappend ys [dict get $corridor_y en$k]}
-        if {$net eq "q"} {lappend ys [dict get $corridor_y d$k]}
+        if {$net in {q q_driver}} {lappend ys [dict get $corridor_y d$k]}
         set ys [lsort -real $ys]
         m4_line $x [lindex $ys 0] [lindex $ys end]
         foreach y $ys {via via3 $x $y}
@@ -603,12 +617,12 @@ load tile
 # plan both blocks
 set comparator_plan [comparator_plan $comparator_slots $comparator_nmos $comparator_pmos 0.8]
 set switch_plan [block_plan $switch_tracks $switch_nmos $switch_pmos $switch_ng 0.8]
-set core_centre [expr {1.2 + [lead_length $comparator_nmos $core_left] - $device_gap / 2.0}]
+set core_centre [expr {$nmos_start + [lead_length $comparator_nmos $core_left] - $device_gap / 2.0}]
 set pmos_start [expr {$core_centre - [lead_length $comparator_pmos $core_left_pmos] + $device_gap / 2.0}]
 if {$pmos_start < 1.0} {error "PMOS row starts left of the comparator at $pmos_start"}
 lassign [row_extent $comparator_nmos 1 each] - - nmos_length
 lassign [row_extent $comparator_pmos 1 each] - - pmos_length
-set comparator_width [expr {ceil(max(1.2 + $nmos_length, $pmos_start + $pmos_length) + 0.8)}]
+set comparator_width [expr {ceil(max($nmos_start + $nmos_length, $pmos_start + $pmos_length) + 0.8)}]
 
 # lanes of the left edge: power, bus, clock, and the tap line to the inputs
 set lane_x [dict create vssa 1.0 bus 2.0 vdda 3.0 cclk 4.0 inn 4.9]

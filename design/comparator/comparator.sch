@@ -89,49 +89,49 @@ C {lab_pin.sym} 1160 570 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1160 630 0 0 {name=l48 lab=xn}
 T {clears the pair drains, no memory of the last decision} 1180 640 0 0 0.2 0.2 {}
 T {output buffers} 1560 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 0 0 0 {name=M13 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 0 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 0 0 2 {name=l49 lab=outp}
 C {lab_pin.sym} 1680 0 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1680 -30 0 0 {name=l51 lab=decide_p}
 C {lab_pin.sym} 1680 30 0 0 {name=l52 lab=vss}
-T {small, the same load on the core output whatever q holds} 1700 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow, so decide_p rises as soon as M14 turns on, little crowbar in the dip of outp} 1700 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=M14 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 200 0 2 {name=l53 lab=outp}
 C {lab_pin.sym} 1680 200 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1680 170 0 0 {name=l55 lab=en}
 C {lab_pin.sym} 1680 230 0 0 {name=l56 lab=decide_p}
-T {fed from en, so decide_p stays low while gated off and M17 never fights the clear} 1700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=M15 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, trips early in the slow fall of outp; fed from en, so decide_p stays low while gated off} 1700 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 400 0 2 {name=l57 lab=outn}
 C {lab_pin.sym} 1680 400 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1680 370 0 0 {name=l59 lab=decide_n}
 C {lab_pin.sym} 1680 430 0 0 {name=l60 lab=vss}
 T {matches M13} 1700 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 600 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 600 0 0 {name=M16 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 600 0 2 {name=l61 lab=outn}
 C {lab_pin.sym} 1680 600 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 1680 570 0 0 {name=l63 lab=en}
 C {lab_pin.sym} 1680 630 0 0 {name=l64 lab=decide_n}
 T {matches M14} 1700 640 0 0 0.2 0.2 {}
 T {output latch} 2080 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 0 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 0 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 0 0 2 {name=l65 lab=decide_p}
 C {lab_pin.sym} 2200 0 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 2200 -30 0 0 {name=l67 lab=qb}
 C {lab_pin.sym} 2200 30 0 0 {name=l68 lab=vss}
-T {sets q, beats the keeper M21} 2220 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 200 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears qb against the keeper M21, off the path of q since M30 drives q} 2220 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 200 0 0 {name=M18 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 200 0 2 {name=l69 lab=decide_n}
 C {lab_pin.sym} 2200 200 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 2200 170 0 0 {name=l71 lab=q}
 C {lab_pin.sym} 2200 230 0 0 {name=l72 lab=vss}
-T {clears q, beats the keeper M19} 2220 240 0 0 0.2 0.2 {}
+T {clears q and its line, beats the keeper M19} 2220 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 400 0 0 {name=M19 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 400 0 2 {name=l73 lab=qb}
 C {lab_pin.sym} 2200 400 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 2200 370 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2200 430 0 0 {name=l76 lab=q}
-T {keeper, weak against M18 and M25} 2220 440 0 0 0.2 0.2 {}
+T {keeper, weak against M18 and M25, M30 raises q} 2220 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 600 0 0 {name=M20 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 600 0 2 {name=l77 lab=qb}
 C {lab_pin.sym} 2200 600 0 0 {name=l78 lab=vss}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 2160 800 0 2 {name=l81 lab=q}
 C {lab_pin.sym} 2200 800 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 2200 770 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 2200 830 0 0 {name=l84 lab=qb}
-T {keeper, weak against M17} 2220 840 0 0 0.2 0.2 {}
+T {keeper, weak against M17, M31 raises qb} 2220 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1000 0 0 {name=M22 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 1000 0 2 {name=l85 lab=q}
 C {lab_pin.sym} 2200 1000 0 0 {name=l86 lab=vss}
@@ -163,9 +163,46 @@ C {lab_pin.sym} 2720 200 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2720 170 0 0 {name=l95 lab=clear}
 C {lab_pin.sym} 2720 230 0 0 {name=l96 lab=vss}
 T {minimum, holds clear low while enabled} 2740 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M25 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 400 0 2 {name=l97 lab=clear}
 C {lab_pin.sym} 2720 400 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 2720 370 0 0 {name=l99 lab=q}
 C {lab_pin.sym} 2720 430 0 0 {name=l100 lab=vss}
 T {clears q and its line early in the high phase, beats the keeper M19} 2740 440 0 0 0.2 0.2 {}
+T {output drivers} 3120 -120 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 0 0 0 {name=M26 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3200 0 0 2 {name=l101 lab=decide_p}
+C {lab_pin.sym} 3240 0 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 3240 -30 0 0 {name=l103 lab=decide_pb}
+C {lab_pin.sym} 3240 30 0 0 {name=l104 lab=vss}
+T {pulls the gate of M30 down as soon as decide_p rises} 3260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 200 0 0 {name=M27 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3200 200 0 2 {name=l105 lab=decide_p}
+C {lab_pin.sym} 3240 200 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 3240 170 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 3240 230 0 0 {name=l108 lab=decide_pb}
+T {small, turns M30 off again in the low phase} 3260 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 400 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3200 400 0 2 {name=l109 lab=decide_n}
+C {lab_pin.sym} 3240 400 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 3240 370 0 0 {name=l111 lab=decide_nb}
+C {lab_pin.sym} 3240 430 0 0 {name=l112 lab=vss}
+T {narrower than M26, as M31 drives no line} 3260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 600 0 0 {name=M29 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3200 600 0 2 {name=l113 lab=decide_n}
+C {lab_pin.sym} 3240 600 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 3240 570 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 3240 630 0 0 {name=l116 lab=decide_nb}
+T {matches M27} 3260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 800 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3200 800 0 2 {name=l117 lab=decide_pb}
+C {lab_pin.sym} 3240 800 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 3240 770 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 3240 830 0 0 {name=l120 lab=q}
+T {raises q and its line at once, fights only the keeper M20} 3260 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 1000 0 0 {name=M31 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3200 1000 0 2 {name=l121 lab=decide_nb}
+C {lab_pin.sym} 3240 1000 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 3240 970 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 3240 1030 0 0 {name=l124 lab=qb}
+T {raises qb, narrower than M30 since qb drives no line} 3260 1040 0 0 0.2 0.2 {}
