@@ -71,8 +71,11 @@ schematic tile and is coupled to every threshold tap, so the bus lies further fr
 selected tap when the comparators fire, and a tap moves with the bus while its own
 comparators decide. The recorded trips fall below their taps by an amount that grows toward
 the top of the ladder (tap 1 +3 mV, tap 15 -20 to -30 mV at tt), so the error is tied to the
-tile's wiring rather than to mismatch. At ss_cold the drawn latch also misses the capture
-edge, as in the row tile_decision.
+tile's wiring rather than to mismatch. At ss_cold the drawn latch also missed the capture
+edge, as in the row tile_decision. With the comparator's output drivers (commit f13b03c,
+see the note on the output drivers for the drawn tile) the decisions meet it by 0.04 and
+0.53 ns there, and CI on that commit reads 15 and 13 centres at tt, 12 and 12 at ss_cold and
+15 and 16 at ff_hot.
 
 The extraction also adds 42 MOSFETs a tile (dummies and input devices split into fingers),
 2497 in the whole circuit against 1867, so each run took about 47 minutes instead of about
