@@ -47,6 +47,10 @@ aperture and dac benches).
 Comparator
 ----------
 
+The comparator with its output drivers (31 devices, commit f13b03c), from
+``signoff sim crossed/alnflash_crossed.toml comparator --corner ...`` and the same for
+``offset`` with ``--samples 16``:
+
 .. list-table:: comparator and offset benches
    :header-rows: 1
 
@@ -57,66 +61,68 @@ Comparator
      - Offset sigma, 16 samples (mV)
      - Latch states and memory
    * - ss_fastrc_cold
-     - 1.093
-     - 36.0
-     - 4.12
-     - 6.91
+     - 0.976
+     - 40.5
+     - 3.91
+     - 6.95
      - held, 0 errors
    * - ss_fastrc_hot
-     - 1.113
-     - 41.5
-     - 4.31
-     - 7.26
+     - 0.972
+     - 47.7
+     - 4.06
+     - 7.39
      - held, 0 errors
    * - ff_slowrc_cold
-     - 0.637
-     - 42.5
-     - 4.64
-     - 7.12
+     - 0.568
+     - 48.0
+     - 4.36
+     - 7.25
      - held, 0 errors
    * - ff_slowrc_hot
-     - 0.719
-     - 52.2
-     - 4.95
-     - **7.63**
+     - 0.617
+     - 73.4
+     - 4.72
+     - **7.88**
      - held, 0 errors
    * - ff_fastrc_hot_low
-     - 0.717
-     - 52.2
-     - 4.95
-     - **7.63**
+     - 0.618
+     - 72.5
+     - 4.72
+     - **7.93**
      - held, 0 errors
    * - sf_cold
-     - 0.851
-     - 38.9
-     - 4.45
-     - 6.94
+     - 0.772
+     - 43.3
+     - 4.20
+     - 7.01
      - held, 0 errors
    * - sf_hot
-     - 0.877
-     - 46.1
-     - 4.64
-     - 7.28
+     - 0.770
+     - 61.0
+     - 4.39
+     - **7.52**
      - held, 0 errors
    * - fs_cold
-     - 0.807
-     - 38.9
-     - 4.29
-     - 7.12
+     - 0.710
+     - 44.0
+     - 4.06
+     - 7.15
      - held, 0 errors
    * - fs_hot
-     - 0.878
-     - 46.1
-     - 4.55
-     - **7.59**
+     - 0.748
+     - 55.8
+     - 4.29
+     - **7.83**
      - held, 0 errors
 
-The decision stays within 1.5 ns, and the gated-off and power-up states hold everywhere.
-The offset sigma rises with temperature at the low supply and reaches 7.59 to 7.63 mV at
-125 C and 1.08 V, against 7.5 mV (7.10 mV at the locked ff_hot corner, 1.32 V). Sixteen
-samples fix a sigma only to about 18 %, but the rise is the same on every hot corner. A
-longer input pair would answer it, at the cost of a larger kick on the held bus. The case is
-open in signoff/pending.
+The decision stays within 1 ns, and the gated-off and power-up states hold everywhere. The
+energy row is stated at typical (59.1 fJ), and at 125 C a decision costs up to 73.4 fJ. The
+offset sigma rises with temperature at the low supply and reaches 7.52 to 7.93 mV at 125 C
+and 1.08 V against 7.5 mV (7.29 mV at the locked ff_hot corner, 1.32 V). Sixteen samples
+fix a sigma only to about 18 %, but the rise is the same on every hot corner. A longer
+input pair would answer it, at the cost of a larger kick on the held bus. The case is open
+in signoff/pending. The 25-device comparator before the output drivers read 6.91 to
+7.63 mV and decided in 0.64 to 1.11 ns at the same corners.
 
 Power-on reset and ladder
 -------------------------
@@ -233,28 +239,36 @@ open in signoff/pending with their three recorded tries.
 Drawn tile
 ----------
 
-The tile bench on the extraction of the drawn tile, from
-``signoff sim crossed/alnflash_crossed.toml tile --corner ...``, against 2.0 ns:
+The tile bench on the extraction of the drawn tile with the comparator's output drivers
+(commit f13b03c), from ``signoff sim crossed/alnflash_crossed.toml tile --corner ...``,
+against 2.0 ns:
 
 .. list-table:: tile bench, extracted tile
    :header-rows: 1
 
    * - Corner
      - Decision, clock to output (ns)
+     - Before the output drivers (ns)
    * - ss_fastrc_cold
-     - **2.01 to 2.75**
+     - **1.88 to 2.03**
+     - 2.01 to 2.75
    * - ss_fastrc_hot
-     - **1.86 to 2.68**
+     - 1.71 to 1.86
+     - 1.86 to 2.68
    * - ff_slowrc_cold
+     - 0.95 to 1.05
      - 1.01 to 1.44
    * - ff_slowrc_hot
+     - 1.06 to 1.14
      - 1.26 to 1.53
    * - ff_fastrc_hot_low
+     - 1.06 to 1.13
      - 1.24 to 1.54
 
-With slow transistors the drawn latch misses the row at both ends of the temperature range,
-as at ss_cold (2.10 to 2.69 ns). The cause is in the note on the drawn tile's decision at
-ss_cold, and the row is open in signoff/pending.
+With slow transistors and fast passives in the cold, the rising decision misses the row by
+27 ps, where the locked ss_cold corner meets it by 15 ps (1.96 to 1.99 ns). The cause is in
+the note on the output drivers for the drawn tile, and the case is open in
+signoff/pending.
 
 DAC path and select drivers
 ---------------------------
@@ -348,10 +362,10 @@ Summary
 -------
 
 At the crossed corners these fail: the power-on reset never releases at ss_fastrc_hot;
-the comparator's offset sigma reaches 7.59 to 7.63 mV at 125 C and 1.08 V against 7.5 mV;
-the drawn tile decides in up to 2.75 ns with slow transistors against 2.0 ns; and the first-cut
+the comparator's offset sigma reaches 7.52 to 7.93 mV at 125 C and 1.08 V against 7.5 mV;
+the drawn tile decides in up to 2.03 ns at ss_fastrc_cold against 2.0 ns; and the first-cut
 input mux and the DAC path miss their rows everywhere, as at the locked corners. The
-comparator's decision, energy and states, the ladder, the hold edges and the select
+comparator's decision and states, the ladder, the hold edges and the select
 drivers' oxide voltages hold at every crossed corner. Each case is listed in
 signoff/pending.
 

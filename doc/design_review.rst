@@ -157,7 +157,9 @@ Findings on the second revision
      - major
      - Larger cross-coupled devices and a narrower tail.
      - The offset bench's search on 16 seeded samples at each corner (row
-       comparator_offset_sigma): 6.98 mV at tt, 6.91 mV at ss_cold and 7.10 mV at ff_hot.
+       comparator_offset_sigma): 7.11 mV at tt, 6.94 mV at ss_cold and 7.29 mV at ff_hot with
+       the output drivers (CI, commit f13b03c), and 7.52 to 7.93 mV at 125 C and 1.08 V
+       at the crossed corners (pending).
    * - DR15
      - References and VIN ahead of the supply forward-bias the switches.
      - minor
@@ -212,8 +214,10 @@ Findings on the second revision
      - 45 comparators, three on each threshold tap.
      - The array, logic and adc bench have 45 comparators. The centre_codes row, pending:
        16 and 16 of 16 at tt, 15 and 15 at ss_cold and 15 and 15 at ff_hot on the schematic
-       tile (commit 6cae3f1), and 14 and 14, 10 and 12, 15 and 15 on the drawn tile's
-       extraction (commit eb8d84d, see the note on the drawn tile's wire in the whole ADC).
+       tile (commit 6cae3f1), 14 and 14, 10 and 12, 15 and 15 on the drawn tile's
+       extraction (commit eb8d84d), and 15 and 13, 12 and 12, 15 and 16 with the
+       comparator's output drivers (commit f13b03c, CI). See the note on the drawn tile's
+       wire in the whole ADC.
    * - DR23
      - Conversion can fire two comparators on one tap.
      - major
@@ -269,8 +273,9 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - The run table gives each adc run's CPU minutes and the CI time on two CPUs: 73.4
        minutes against 110 with the clock written without breakpoints (111.9 before), with
        runs of 20.8 to 23.9 minutes against 20 (open in ``signoff/pending`` as
-       adc_run_budget). With the drawn tile's extraction (2497 MOSFETs) a run takes about
-       47 minutes.
+       adc_run_budget). With the drawn tile's extraction a run takes about 47 minutes
+       (2497 MOSFETs, commit eb8d84d, and 2767 with the comparator's output drivers,
+       commit f13b03c).
    * - DR28
      - The first-cut input path's delay spread costs 7.7 dB at ss_cold.
      - major

@@ -151,6 +151,18 @@ six runs at once with one to three other ngspice runs on the machine.
        for speed, commit eb8d84d, with two block-bench runs on the other two cores
      - all six
      - 47 (about the same)
+   * - The same with the comparator's output drivers (31 devices, 2767 MOSFETs), commit
+       f13b03c, in CI on six CPUs with CI of commit 4735a28 on the other two
+     - all six
+     - 45.8 to 47.4
+
+The runs with the output drivers (commit f13b03c, CI on six CPUs): all six calibrate; the
+ramp gives 15 and 16 codes at tt without a reversal; the code centres hit 15 and 13 at tt,
+12 and 12 at ss_cold and 15 and 16 at ff_hot. The recorded trips less their taps average
+-7.6 and -6.6 | -3.3 and -2.8 | -5.5 and -5.1 mV, with spreads of 9.5, 8.6 | 13.8, 14.0 |
+9.7, 7.4 mV. The bus lies 5.7, 5.9 | 44.1, 45.6 | 1.98, 1.95 mV from the selected tap, and
+the capture margin is 2.13, 1.62 | 0.04, 0.53 | 2.38, 1.90 ns. The analog power at tt is
+0.905 and 0.902 mW, the clock tree's share 0.628 mW.
 
 The drawn tile's runs (commit eb8d84d): all six calibrate; the ramp gives 15 and 16 codes at
 tt without a reversal; the code centres hit 14 and 14 at tt, 10 and 12 at ss_cold and 15 and
@@ -184,6 +196,26 @@ mW, the clock tree's share 0.206 mW. The recorded trips less their taps average 
 
 CI on two CPUs
 ~~~~~~~~~~~~~~
+
+``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
+4735a28 (the drawn tile's extraction, 25-device comparators) with the shared folder beside
+it: 8517 s (142 minutes) against the plan's 110, exit 0, SIGNOFF OPEN on both
+configurations. The spec checks of the macro took 8219 s: the six adc runs in three rounds
+of 42.6 (tt), 44.9 (ss_cold) and 39.3 (ff_hot) minutes, while up to six other ngspice runs
+used the other cores, and the block benches after them. Every figure agreed with the hand
+runs of commit eb8d84d, which has the same circuit. This is the last check of CI on two
+CPUs.
+
+``taskset -c 2-7 bash .ci/run`` in the same way on commit f13b03c (the comparator's output
+drivers) took 53 minutes on six CPUs, with the two-CPU run above on the other two, and ended
+SIGNOFF FAIL only because a pending row (capture_margin) covered nothing once the drivers
+had met the row; the tile's configuration ended SIGNOFF PASS. The row was taken out in
+commit 8f80a30.
+
+On commit 8f80a30 the same run on six CPUs took 2886 s (48.1 minutes), exit 0, with
+SIGNOFF OPEN on the macro (every failing item on the pending list) and SIGNOFF PASS on the
+tile's configuration. Its figures are those of the run on f13b03c, and the README's results
+table gives them.
 
 ``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
 6cae3f1 (the smooth clock) with the shared folder beside it: 4406 s (73.4 minutes) against
@@ -281,7 +313,8 @@ on the machine.
 
 ``signoff sim signoff/alnflash.toml offset --corner CORNER --samples 16 -j 2`` gave an
 offset sigma of 6.98 mV at tt, 6.91 mV at ss_cold and 7.10 mV at ff_hot, over the same 16
-seeds at each corner.
+seeds at each corner, for the 25-device comparator. With the output drivers (CI on commit
+f13b03c) the same bench gives 7.11, 6.94 and 7.29 mV.
 
 ``make trip-shift`` on the tree with the MOS kick compensation gave these trips less their
 taps (calibration mode) and calibration-to-conversion shifts, in mV at 0.625, 0.8 and
@@ -306,6 +339,46 @@ taps (calibration mode) and calibration-to-conversion shifts, in mV at 0.625, 0.
 The kick compensation was tuned on shortened trip_shift decks (calibration mode only, six or
 seven bisection steps): about 70 minutes of CPU for the MOS capacitor family and 89 for the
 timed variants, at most two runs at a time.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``signoff sim crossed/alnflash_crossed.toml BENCH --corner ... --samples 0`` (``--samples
+16`` for offset), outside CI, with the wall time of each command and how many runs it had
+at once. Each shared the machine with two CI runs. The results are in
+``doc/crossed_corners.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, commit
+     - Corners
+     - Runs at once
+     - Wall minutes
+   * - aperture, 4735a28
+     - 9
+     - 3
+     - about 10
+   * - tile, 4735a28
+     - 5
+     - 3
+     - about 3
+   * - dac, 4735a28
+     - 9
+     - 2
+     - about 24
+   * - tile, f13b03c
+     - 5
+     - 2
+     - about 4
+   * - comparator, f13b03c
+     - 9
+     - 2
+     - about 3
+   * - offset, 16 samples, f13b03c
+     - 9
+     - 2
+     - about 4
 
 Second revision
 ---------------

@@ -10,10 +10,12 @@ then on converts continuously. A summing encoder counts the selected comparators
 fire, so any comparator can serve any code. The technique follows C. Donovan and M. P.
 Flynn, "A Digital 6-bit ADC in 0.25-um CMOS" (Sections III and V).
 
-Every analog block is transistors on the kit's sg13_lv devices, simulated from
-schematics, and the calibration engine and encoder run in ngspice through d_cosim. The
-layout of the comparator tile, the behavioural model and the corner work on the revised
-input and DAC paths come next (see [What is open](#what-is-open)).
+Every analog block is transistors on the kit's sg13_lv devices, and the calibration engine
+and encoder run in ngspice through d_cosim. The comparator tile (three comparators, their
+ladder segment and tap-switch slice) is drawn by a Magic script, and the whole-ADC runs
+simulate its extraction in all 15 places. The other blocks are simulated from their
+schematics. The behavioural model, the logic's own benches and flow, and the datasheet
+come next (see [What is open](#what-is-open)).
 
 ## Block diagram
 
@@ -53,49 +55,60 @@ it sweeps. A RECAL pulse starts a new calibration.
 ## Results
 
 The table gives each row of the specification and of the project's configuration that has a
-bench, on schematic netlists (no layout yet). Whole-ADC rows come from `signoff sim
-signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2`, the same decks that
-`signoff run` makes in CI, and give the two seeded mismatch samples at each corner they
-name. Block rows come from the same CI run on nominal devices at the three corners (`taskset
--c 0,1 bash .ci/run` on commit 6cae3f1, whose whole-ADC figures agree with the hand runs). Figures in bold miss their limit and are open in `signoff/pending` with
+bench, from CI on six CPUs (`taskset -c 2-7 bash .ci/run` in a fresh clone of commit
+f13b03c with an empty HOME, and again on 8f80a30 with the same figures and SIGNOFF OPEN). Its decks are the ones that `signoff sim` writes, so the
+figures are the same as in hand runs with the same seeds. Whole-ADC rows give the two
+seeded mismatch samples at each corner they name, and simulate the extracted tile. The
+tile row reads the extracted tile. Every other row simulates the block's schematic on
+nominal devices, so the dac rows do not yet carry the drawn tile's wire on the DAC line. Figures in bold miss their limit and are open in `signoff/pending` with
 the reason.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ramp_codes | at least 16 codes | 16, 16 | | |
-| ramp_monotonic | no reversal | 0, 0 | | |
-| analog_power | at most 1.0 mW | 0.402, 0.402 | | |
-| cal_done | 1 | 1, 1 | 1, 1 | 1, 1 |
-| centre_codes | 16 hits | 16, 16 | **15, 15** | **15, 15** |
-| tile_decision | at most 2.0 ns | 0.63 to 0.91 | 1.10 to 1.56 | 0.54 to 0.72 |
-| por_startup | 1 release at 100 ns and 1 ms ramps | 1, 1 | 1, 1 | 1, 1 |
-| clock_tree_power | at most 0.28 mW | 0.206, 0.206 | | |
-| capture_margin | at least 0 ns | 3.26, 3.13 | 2.29, 2.43 | 3.44, 3.40 |
-| analog_supply_wait | at least 2 uA | 45.1, 45.4 | 23.9, 24.6 | 110.4, 111.7 |
-| analog_supply_sweep | at least 50 uA | 1620, 1625 | 1376, 1381 | 2003, 2007 |
-| trip_mean | within 3 mV | -0.5, -0.2 | -2.3, -1.7 | **6.9, 6.6** |
-| trip_spread | at most 7.5 mV | **9.8, 8.5** | **9.3, 8.8** | **9.9, 8.2** |
-| sweep_bus_error (reported) | 0.1 mV | 0.58, 0.50 | 14.5, 14.7 | 0.32, 0.37 |
-| comparator_decision | at most 1.5 ns | 0.68 | 1.10 | 0.58 |
-| comparator_energy | at most 60 fJ at tt | 51.3 | | |
-| comparator_gated | at most 10 fJ at tt | 5.57 | | |
-| comparator_solver_trip | at most 0.2 mV | 0.002 | 0.010 | 0.000 |
-| ladder_thevenin | at most 1000 ohm | 623 | 674 | 571 |
-| dac_residual | at most 0.1 mV | **0.42** | **3.54** | 0.089 |
-| aperture_spread | at most 10 ps | **101** | **653** | **14.8** |
-| pedestal_difference | within 0.2 mV | **-3.04** | **-4.00** | **-2.24** |
-| hold_lead | at least 100 ps | 231 | 354 | 172 |
-| hold_lag | at least 100 ps | 257 | 411 | 184 |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ramp_codes | at least 16 codes | extracted tile | **15**, 16 | | |
+| ramp_monotonic | no reversal | extracted tile | 0, 0 | | |
+| analog_power | at most 1.0 mW | extracted tile | 0.905, 0.902 | | |
+| cal_done | 1 | extracted tile | 1, 1 | 1, 1 | 1, 1 |
+| centre_codes | 16 hits | extracted tile | **15, 13** | **12, 12** | **15**, 16 |
+| tile_decision | at most 2.0 ns | extracted tile | 1.06 to 1.12 | 1.96 to 1.99 | 0.84 to 0.89 |
+| clock_tree_power | at most 0.28 mW | extracted tile | **0.628, 0.628** | | |
+| capture_margin | at least 0 ns | extracted tile | 2.13, 1.62 | 0.04, 0.53 | 2.38, 1.90 |
+| analog_supply_wait | at least 2 uA | extracted tile | 62.1, 60.3 | 33.0, 33.1 | 162.0, 137.7 |
+| analog_supply_sweep | at least 50 uA | extracted tile | 2300, 2308 | 1983, 1980 | 2946, 2953 |
+| trip_mean | within 3 mV | extracted tile | **-7.6, -6.6** | **-3.3**, -2.8 | **-5.5, -5.1** |
+| trip_spread | at most 7.5 mV | extracted tile | **9.5, 8.6** | **13.8, 14.0** | **9.7**, 7.4 |
+| sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.7, 5.9 | 44.1, 45.6 | 1.98, 1.95 |
+| por_startup | 1 release at 100 ns and 1 ms ramps | schematic | 1, 1 | 1, 1 | 1, 1 |
+| por_states | 1 release from each of 4 states | schematic | 1 each | 1 each | 1 each |
+| por_power_cycle | 2 releases | schematic | 2 | 2 | 2 |
+| por_brownout (reported) | 2 releases | schematic | 1 | 1 | 1 |
+| comparator_decision | at most 1.5 ns | schematic | 0.61 | 0.98 | 0.50 |
+| comparator_energy | at most 60 fJ at tt | schematic | 59.1 | | |
+| comparator_gated | at most 10 fJ at tt | schematic | 5.23 | | |
+| comparator_gated_state, comparator_powerup_state | 1 | schematic | 1, 1 | 1, 1 | 1, 1 |
+| comparator_solver_trip | at most 0.2 mV | schematic | 0.055 | 0.012 | 0.066 |
+| comparator_offset_sigma | at most 7.5 mV, 16 samples | schematic | 7.11 | 6.94 | 7.29 |
+| ladder_thevenin | at most 1000 ohm | schematic | 623 | 674 | 571 |
+| dac_residual | at most 0.1 mV | schematic | **0.236** | **3.01** | **0.118** |
+| dac_residual_own_tap | at most 0.1 mV | schematic | **0.650** | **3.80** | **0.702** |
+| select_oxide | at most 1.32 V | schematic | 1.223 | 1.113 | **1.344** |
+| aperture_spread | at most 10 ps | schematic | **101** | **653** | **14.8** |
+| pedestal_difference | within 0.2 mV | schematic | **-2.98** | **-3.97** | **-2.21** |
+| hold_lead | at least 100 ps | schematic | 231 | 354 | 172 |
+| hold_lag | at least 100 ps | schematic | 257 | 411 | 184 |
 
-Every adc run ends since the bench caps its step at 50 ps; with 1 ns most runs stopped with
-'timestep too small' (see `doc/failures/adc-timestep-too-small.rst`). At tt the calibration
-keeps a comparator for every threshold closely enough for all 16 code centres on both
-draws. At ss_cold the DAC path leaves the bus up to 15 mV from its tap at the bottom of the
-range, and code 1 takes the code-0 centre. At ff_hot the recorded trips sit about 7 mV above
-their taps on average. The held bus swings by about 100 mV while the comparators decide, and
-the kick compensation on it does not yet hold every trip within 3 mV of its tap at every
-corner (see the notes on the kick compensation). `doc/runs.rst` gives the CPU time of every
-run, and `doc/design_review.rst` the review's findings with the run that covers each.
+The drawn tile's own configuration, `signoff/alnflash_tile.toml`, ends SIGNOFF PASS in the
+same CI run: no DRC error, an LVS match, 874 fF of wiring, the tile row as above and the
+planted layout fault caught.
+
+All six adc runs calibrate. On the schematic tile with estimated wires (commit 6cae3f1)
+the code centres hit 16 and 16 at tt, 15 and 15 at ss_cold and 15 and 15 at ff_hot. The
+drawn tile puts far more wire on the bus, the comparator clock and each threshold tap, and
+couples the bus to the taps, so the recorded trips now fall below their taps by an amount
+that grows toward the top of the ladder, and fewer centres are hit (see
+`doc/failures/tile-wire-in-the-whole-adc.rst`). `doc/crossed_corners.rst` gives the
+blocks at the crossed corners, `doc/runs.rst` the CPU time of every run, and
+`doc/design_review.rst` the review's findings with the run that covers each.
 
 ## Setting up and running
 
@@ -106,7 +119,7 @@ a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means 
 failed is on the list in `signoff/pending`.
 
 Run the whole ADC at typical and print its codes (this builds the netlists and the logic
-library first; the transistor run takes about 30 minutes of one core):
+library first; the transistor run takes about 47 minutes of one core):
 
 ```
 make adc
@@ -154,6 +167,7 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 
 `signoff/pending` lists every row and part that is not built or not met yet, with its
 reason, and CI prints it after every run. In short: the behavioural model and its rows,
-the logic's own benches and flow, the drawn tile, the planted faults, the bootstrapped input
-legs and the DAC path at ss_cold, a kick compensation that centres the trips at every
-corner, and a whole-ADC run within the plan's 20 minutes of one core.
+the logic's own benches and flow, the datasheet, the bootstrapped input legs, the DAC path's
+residual, a tile floorplan with less wire on the bus, the clock and the taps, the trips'
+centring and spread in the whole ADC, and a whole-ADC run within the plan's 20 minutes of
+one core.
