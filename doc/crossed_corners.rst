@@ -138,38 +138,40 @@ Power-on reset and ladder
      - Ladder Thevenin (ohm)
    * - ss_fastrc_cold
      - 1, 1
-     - 0.991
+     - 0.880
      - 1 each
      - 2
      - 580
    * - ss_fastrc_hot
-     - **0, 0**
-     - never
-     - **0 each**
-     - **0**
+     - 1, 1
+     - 0.895
+     - 1 each
+     - 2
      - 571
    * - ff_slowrc_cold
      - 1, 1
-     - 0.685
+     - 0.646
      - 1 each
      - 2
      - 674
    * - ff_slowrc_hot
      - 1, 1
-     - 0.751
+     - 0.531
      - 1 each
      - 2
      - 668
    * - ff_fastrc_hot_low
      - 1, 1
-     - 0.904
+     - 0.626
      - 1 each
      - 2
      - 571
 
-The power-on reset never releases at slow transistors with fast passives at 125 C: its
-threshold sits at 1.27 V there. The cause and the tries are in the note on the power-on
-reset threshold at crossed corners, and the case is open in signoff/pending.
+The power-on reset releases exactly once at every crossed corner, and also at 1.08 and
+1.32 V and at -40 and 125 C on each of them (row por_startup_range). A dip to 0.5 V does
+not assert it, as at the locked corners. The por figures are from the present detector,
+whose release does not move with temperature (see the note on the power-on reset
+threshold), and the ladder's from the first run.
 
 Input path
 ----------
@@ -361,11 +363,10 @@ rows are open in signoff/pending.
 Summary
 -------
 
-At the crossed corners these fail: the power-on reset never releases at ss_fastrc_hot;
-the comparator's offset sigma reaches 7.52 to 7.93 mV at 125 C and 1.08 V against 7.5 mV;
-the drawn tile decides in up to 2.03 ns at ss_fastrc_cold against 2.0 ns; and the first-cut
-input mux and the DAC path miss their rows everywhere, as at the locked corners. The
-comparator's decision and states, the ladder, the hold edges and the select
-drivers' oxide voltages hold at every crossed corner. Each case is listed in
-signoff/pending.
+At the crossed corners these fail: the comparator's offset sigma reaches 7.52 to 7.93 mV
+at 125 C and 1.08 V against 7.5 mV; the drawn tile decides in up to 2.03 ns at
+ss_fastrc_cold against 2.0 ns; and the first-cut input mux and the DAC path miss their
+rows everywhere, as at the locked corners. The power-on reset, the comparator's decision
+and states, the ladder, the hold edges and the select drivers' oxide voltages hold at
+every crossed corner. Each case is listed in signoff/pending.
 

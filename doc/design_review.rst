@@ -59,11 +59,11 @@ Findings on the first plan
      - A power-on reset releases the engine once per supply ramp. Unused states restart,
        the selection is 15 indices, and the sum saturates.
      - The por bench (row por_startup), from four other initial states of its own nodes
-       (row por_states) and through a power cycle to 0 V (row por_power_cycle). A dip to
-       0.5 V does not assert por_n (reported row por_brownout, pending), and at slow
-       transistors with fast passives, 1.08 V and 125 C the block never releases (crossed
-       corners, pending). The adc bench starts from a supply ramp with RECAL low and
-       prints por_release_ns. The logic testbench starts from scrambled registers.
+       (row por_states), through a power cycle to 0 V (row por_power_cycle), and at 1.08
+       and 1.32 V, -40 and 125 C on each corner (row por_startup_range). A dip to 0.5 V
+       does not assert por_n (reported row por_brownout, pending). The adc bench starts
+       from a supply ramp with RECAL low and prints por_release_ns. The logic testbench
+       starts from scrambled registers.
    * - DR6
      - The run was too short for the centre codes, and the CI time did not close.
      - major
@@ -103,8 +103,8 @@ Findings on the first plan
    * - R2
      - With a 1 ms supply ramp the power-on reset releases below 1.08 V.
      - major
-     - The engine waits 65536 cycles after the release before it sweeps (8 in the library
-       of the whole-ADC run).
+     - The engine waits 131072 cycles after the release before it sweeps (8 in the library
+       of the whole-ADC run), enough for a release as low as 0.35 of the final supply.
      - The logic testbench runs the full wait. The por bench prints release_vdd.
 
 Findings on the second revision

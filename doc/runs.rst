@@ -379,6 +379,16 @@ at once. Each shared the machine with two CI runs. The results are in
      - 9
      - 2
      - about 4
+   * - por, present detector
+     - 5
+     - 7
+     - under 1
+
+The present power-on reset detector was run with ``signoff sim signoff/alnflash.toml por
+--schematic -j 7`` (38 runs, 10 s of wall time, 56 s of CPU, row por_startup_range
+included) and on the locked and crossed corners with ``--at vdd=1.5 --at tramp=1m --at
+temp=-40,27,125`` for the release supplies in the note on the power-on reset threshold,
+each command within a minute of wall time.
 
 Second revision
 ---------------

@@ -2,7 +2,7 @@
 
 module alnflash_engine #(
     parameter int STEP_CYCLES = 1,
-    parameter int WAIT_CYCLES = 65536
+    parameter int WAIT_CYCLES = 131072
 ) (
     input  logic        clk,
     input  logic        reset_n,

@@ -9,12 +9,12 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
 # run the testbench in three configurations
 # The first covers every case, the second the fallback of two cycles a step, the third
-# the full power-up wait of 65536 cycles.
+# the full power-up wait of 131072 cycles.
 rtl-test: $(RTL_SOURCES) tests/rtl/alnflash_logic_tb.sv
 	@mkdir -p $(RTL_TEST_DIR)
 	iverilog -g2012 -s alnflash_logic_tb -o $(RTL_TEST_DIR)/main $^
 	iverilog -g2012 -s alnflash_logic_tb -P alnflash_logic_tb.STEP_CYCLES=2 -o $(RTL_TEST_DIR)/step2 $^
-	iverilog -g2012 -s alnflash_logic_tb -P alnflash_logic_tb.WAIT_CYCLES=65536 \
+	iverilog -g2012 -s alnflash_logic_tb -P alnflash_logic_tb.WAIT_CYCLES=131072 \
 	  -P alnflash_logic_tb.FULL_SUITE=0 -o $(RTL_TEST_DIR)/full_wait $^
 	vvp -n $(RTL_TEST_DIR)/main
 	vvp -n $(RTL_TEST_DIR)/step2

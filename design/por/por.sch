@@ -8,24 +8,24 @@ T {alnflash power-on reset} -200 -100 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p2 lab=vss}
 C {opin.sym} -200 40 0 0 {name=p3 lab=por_n}
-C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5u l=383u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5u l=350u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 30 0 0 {name=l2 sig_type=std_logic lab=tap}
-T {upper divider leg of 196 kohm puts the tap at 0.72 x VDD} 80 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 0 0 0 {name=R2 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {upper divider leg of 182 kohm puts the tap at 0.59 x VDD} 80 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 0 0 0 {name=R2 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -30 0 0 {name=l3 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 440 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {lower divider leg of 510 kohm, 1.7 uA through the divider at 1.2 V} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 0 0 0 {name=M1 l=14.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower divider leg of 260 kohm, 2.7 uA through the divider at 1.2 V, so the tap follows a 100 ns ramp onto the gate of M1} 380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 0 0 0 {name=M1 l=14.4u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 1 {name=l5 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 720 0 0 0 {name=l6 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 760 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {narrow and long, so its 1 uA trip current lies near the zero-temperature-coefficient bias and the trip moves little over corners} 680 50 0 0 0.2 0.2 {}
+T {long, and wide enough that it sinks the pull-up current at its zero-temperature-coefficient gate voltage, so the release level does not move with temperature} 680 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R3 w=0.5u l=1200u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 sig_type=std_logic lab=detect}
-T {detector load of 610 kohm, about 1 uA at the trip and 2 uA once tripped} 980 50 0 0 0.2 0.2 {}
+T {detector load of 624 kohm, about 0.6 uA at the trip and 2 uA once tripped} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 0 0 0 {name=M2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -30 0 1 {name=l11 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 1320 0 0 0 {name=l12 sig_type=std_logic lab=trip}
@@ -51,7 +51,7 @@ T {204 kohm with C1 gives a time constant of about 200 ns} 2180 50 0 0 0.2 0.2 {
 C {sg13g2_pr/cap_cmim.sym} 140 300 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 140 270 0 0 {name=l25 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 140 330 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {0.25 pF delays the release about 40 ns past the trip; the logic waits 65536 cycles after it} 80 350 0 0 0.2 0.2 {}
+T {0.25 pF delays the release about 40 ns past the trip; the logic waits 131072 cycles after it} 80 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 300 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 270 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l28 sig_type=std_logic lab=delay}

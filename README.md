@@ -48,9 +48,10 @@ RECAL ---------------------+
 
 Bring VREFP, VREFN and VIN up with VDDA, not ahead of it: with VDDA at 0 V every PMOS
 switch's junctions conduct into its n-well. Calibration then runs without any pin
-activity. The power-on reset releases the engine once per supply ramp, and the engine
-waits 65536 cycles (328 us) so that a slow supply and the references are in range before
-it sweeps. A RECAL pulse starts a new calibration.
+activity. The power-on reset releases the engine once per supply ramp, when VDDA passes
+about 0.75 V (0.63 V on fast and 0.84 V on slow transistors, at any temperature), and the
+engine waits 131072 cycles (655 us) so that a supply ramp of up to 1 ms and the references
+have ended before it sweeps. A RECAL pulse starts a new calibration.
 
 ## Results
 
@@ -79,6 +80,7 @@ the reason.
 | trip_spread | at most 7.5 mV | extracted tile | **9.5, 8.6** | **13.8, 14.0** | **9.7**, 7.4 |
 | sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.7, 5.9 | 44.1, 45.6 | 1.98, 1.95 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | schematic | 1, 1 | 1, 1 | 1, 1 |
+| por_startup_range | 1 release at both ramps, 1.08 and 1.32 V, -40 and 125 C | schematic | 1 each | 1 each | 1 each |
 | por_states | 1 release from each of 4 states | schematic | 1 each | 1 each | 1 each |
 | por_power_cycle | 2 releases | schematic | 2 | 2 | 2 |
 | por_brownout (reported) | 2 releases | schematic | 1 | 1 | 1 |
@@ -96,6 +98,10 @@ the reason.
 | pedestal_difference | within 0.2 mV | schematic | **-2.98** | **-3.97** | **-2.21** |
 | hold_lead | at least 100 ps | schematic | 231 | 354 | 172 |
 | hold_lag | at least 100 ps | schematic | 257 | 411 | 184 |
+
+The power-on reset rows are from `signoff sim signoff/alnflash.toml por` on the present
+detector, whose release no longer moves with temperature (see
+`doc/failures/por-threshold-at-crossed-corners.rst`).
 
 The drawn tile's own configuration, `signoff/alnflash_tile.toml`, ends SIGNOFF PASS in the
 same CI run: no DRC error, an LVS match, 874 fF of wiring, the tile row as above and the
