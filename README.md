@@ -89,7 +89,7 @@ the reason.
 | comparator_gated | at most 10 fJ at tt | schematic | 5.23 | | |
 | comparator_gated_state, comparator_powerup_state | 1 | schematic | 1, 1 | 1, 1 | 1, 1 |
 | comparator_solver_trip | at most 0.2 mV | schematic | 0.055 | 0.012 | 0.066 |
-| comparator_offset_sigma | at most 7.5 mV, 16 samples | schematic | 7.11 | 6.94 | 7.29 |
+| comparator_offset_sigma | at most 7.5 mV, 16 samples at 0.625 V common mode | schematic | 7.11 | 6.94 | 7.29 |
 | ladder_thevenin | at most 1000 ohm | schematic | 623 | 674 | 571 |
 | dac_residual | at most 0.1 mV | schematic | **0.236** | **3.01** | **0.118** |
 | dac_residual_own_tap | at most 0.1 mV | schematic | **0.650** | **3.80** | **0.702** |
@@ -98,6 +98,9 @@ the reason.
 | pedestal_difference | within 0.2 mV | schematic | **-2.98** | **-3.97** | **-2.21** |
 | hold_lead | at least 100 ps | schematic | 231 | 354 | 172 |
 | hold_lag | at least 100 ps | schematic | 257 | 411 | 184 |
+
+The offset bench holds the comparator's inputs at 0.625 V, the lowest threshold. The
+comparators that serve the higher thresholds, up to 0.975 V, have a larger offset sigma.
 
 The power-on reset rows are from `signoff sim signoff/alnflash.toml por` on the present
 detector, whose release no longer moves with temperature (see
@@ -177,3 +180,9 @@ the logic's own benches and flow, the datasheet, the bootstrapped input legs, th
 residual, a tile floorplan with less wire on the bus, the clock and the taps, the trips'
 centring and spread in the whole ADC, and a whole-ADC run within the plan's 20 minutes of
 one core.
+
+The model's SNDR row is not only waiting for the model. The transistor macro as built
+already misses it on a full-scale near-Nyquist sine at every corner, and at ss_cold the
+first-cut input mux's transmission gates barely conduct near 0.6 V, so the bus cannot
+follow a fast fall within the tracking time and the lowest codes are never returned. No
+calibration recovers that, so the row stays open until the input path is replaced.
