@@ -38,6 +38,10 @@ xmux vin dac cal hold holdb cclk bus vdda vss input_mux
 cinputs bus vss 81f
 * 45 comparator clock inputs on cclk at about 3.5 fF each
 cgates cclk vss 158f
+* wire of the 15 drawn tiles, from the extraction of one: 98 fF on cclk, 53 fF on the bus
+.param tiles=15 cclk_wire=98f bus_wire=53f
+cbuswire bus vss {tiles*bus_wire}
+ccclkwire cclk vss {tiles*cclk_wire}
 xlogicclk lclkin lclk vdda vss sg13g2_inv_1
 
 * copy the mux in calibration mode, its DAC node fed from the ladder through the tap mux
@@ -106,6 +110,8 @@ xcalclock calclk calhold calholdb calcclk callclk vddclkcal vss clock_tree
 xcalmux calvin dacline calmode calhold calholdb calcclk calbus vdda vss input_mux
 ccalinputs calbus vss 81f
 ccalgates calcclk vss 158f
+ccalbuswire calbus vss {tiles*bus_wire}
+ccalcclkwire calcclk vss {tiles*cclk_wire}
 xcallogicclk callclkin callclk vdda vss sg13g2_inv_1
 
 * select 0.625 V (tile 3), 0.8 V (tile 10) and 0.975 V (tile 17) on quarter 3, three cycles each

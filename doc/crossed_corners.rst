@@ -176,7 +176,10 @@ threshold), and the ladder's from the first run.
 Input path
 ----------
 
-The aperture bench runs the first-cut input mux, which the core still uses.
+The aperture bench runs the first-cut input mux, which the core still uses. These runs
+loaded the bus and the comparator clock with estimates; the bench now carries the drawn
+tiles' wire on both, which at the locked corners moves the spread to 32 to 182 ps and the
+pedestal difference to -0.7 to -14.3 mV.
 
 .. list-table:: aperture bench
    :header-rows: 1
@@ -268,9 +271,12 @@ against 2.0 ns:
      - 1.24 to 1.54
 
 With slow transistors and fast passives in the cold, the rising decision misses the row by
-27 ps, where the locked ss_cold corner meets it by 15 ps (1.96 to 1.99 ns). The cause is in
-the note on the output drivers for the drawn tile, and the case is open in
-signoff/pending.
+27 ps, where the locked ss_cold corner then met it by 15 ps (1.96 to 1.99 ns). These runs
+loaded the comparator clock with 150 fF for the rest of the array. With the drawn wire of
+the other 14 tiles on it, as the bench now has, the tile reaches no decision within the
+clock's high phase at ss_cold and takes 2.04 to 2.16 ns on slow transistors at 125 C (see
+the note on the tile decision on the array's clock), so the crossed slow corners are not
+rerun until the clock is mended. The cases are open in signoff/pending.
 
 DAC path and select drivers
 ---------------------------
@@ -364,9 +370,10 @@ Summary
 -------
 
 At the crossed corners these fail: the comparator's offset sigma reaches 7.52 to 7.93 mV
-at 125 C and 1.08 V against 7.5 mV; the drawn tile decides in up to 2.03 ns at
-ss_fastrc_cold against 2.0 ns; and the first-cut input mux and the DAC path miss their
-rows everywhere, as at the locked corners. The power-on reset, the comparator's decision
-and states, the ladder, the hold edges and the select drivers' oxide voltages hold at
-every crossed corner. Each case is listed in signoff/pending.
+at 125 C and 1.08 V against 7.5 mV; the drawn tile decided in up to 2.03 ns at
+ss_fastrc_cold against 2.0 ns with an estimated clock load, and misses at the locked
+ss_cold corner once the array's clock load is in its bench; and the first-cut input mux
+and the DAC path miss their rows everywhere, as at the locked corners. The power-on reset,
+the comparator's decision and states, the ladder, the hold edges and the select drivers'
+oxide voltages hold at every crossed corner. Each case is listed in signoff/pending.
 

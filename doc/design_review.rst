@@ -313,3 +313,11 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - The recorded spread, quantisation taken out, at most 7.5 mV.
      - The adc bench's trip_spread_mv (row trip_spread, pending). The per-comparator
        difference against a characterisation alone waits for the model.
+   * - Tile on the array's clock
+     - The tile bench put 150 fF on cclk, where the drawn tiles put 1.5 pF, so its decision
+       at ss_cold was read on a fast clock edge.
+     - major
+     - Open: a clock buffer in each tile. Three larger drivers missed (note on the tile
+       decision on the array's clock).
+     - The tile bench with the other tiles' cclk wire (rows tile_decision and
+       tile_decision_ss_hot, pending).

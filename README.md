@@ -71,7 +71,8 @@ the reason.
 | analog_power | at most 1.0 mW | extracted tile | 0.905, 0.902 | | |
 | cal_done | 1 | extracted tile | 1, 1 | 1, 1 | 1, 1 |
 | centre_codes | 16 hits | extracted tile | **15, 13** | **12, 12** | **15**, 16 |
-| tile_decision | at most 2.0 ns | extracted tile | 1.06 to 1.12 | 1.96 to 1.99 | 0.84 to 0.89 |
+| tile_decision | at most 2.0 ns | extracted tile | 1.20 to 1.30 | **no decision** | 0.92 to 0.96 |
+| tile_decision_ss_hot | at most 2.0 ns, ss at 125 C and 1.08 V | extracted tile | | **2.04 to 2.16** | |
 | clock_tree_power | at most 0.28 mW | extracted tile | **0.628, 0.628** | | |
 | capture_margin | at least 0 ns | extracted tile | 2.13, 1.62 | 0.04, 0.53 | 2.38, 1.90 |
 | analog_supply_wait | at least 2 uA | extracted tile | 62.1, 60.3 | 33.0, 33.1 | 162.0, 137.7 |
@@ -94,21 +95,26 @@ the reason.
 | dac_residual | at most 0.1 mV | schematic | **0.236** | **3.01** | **0.118** |
 | dac_residual_own_tap | at most 0.1 mV | schematic | **0.650** | **3.80** | **0.702** |
 | select_oxide | at most 1.32 V | schematic | 1.223 | 1.113 | **1.344** |
-| aperture_spread | at most 10 ps | schematic | **101** | **653** | **14.8** |
-| pedestal_difference | within 0.2 mV | schematic | **-2.98** | **-3.97** | **-2.21** |
-| hold_lead | at least 100 ps | schematic | 231 | 354 | 172 |
-| hold_lag | at least 100 ps | schematic | 257 | 411 | 184 |
+| aperture_spread | at most 10 ps | schematic | **113** | **182** | **31.9** |
+| pedestal_difference | within 0.2 mV | schematic | **-3.63** | **-14.3** | **-0.73** |
+| hold_lead | at least 100 ps | schematic | 627 | 938 | 454 |
+| hold_lag | at least 100 ps | schematic | 381 | 692 | 248 |
 
 The offset bench holds the comparator's inputs at 0.625 V, the lowest threshold. The
 comparators that serve the higher thresholds, up to 0.975 V, have a larger offset sigma.
 
-The power-on reset rows are from `signoff sim signoff/alnflash.toml por` on the present
-detector, whose release no longer moves with temperature (see
-`doc/failures/por-threshold-at-crossed-corners.rst`).
+The power-on reset, tile and aperture rows are from `signoff sim signoff/alnflash.toml`
+runs of the present benches. The power-on reset's release no longer moves with temperature
+(see `doc/failures/por-threshold-at-crossed-corners.rst`). The tile bench loads the
+comparator clock with the drawn wire of the other 14 tiles, and the aperture bench loads
+the comparator clock and the bus with the wire of all 15, as in the macro. On that load the
+clock tree's last inverter edges the comparator clock so slowly at ss_cold that the tile
+reaches no decision within the clock's high phase (see
+`doc/failures/tile-decision-on-the-array-clock.rst`).
 
-The drawn tile's own configuration, `signoff/alnflash_tile.toml`, ends SIGNOFF PASS in the
-same CI run: no DRC error, an LVS match, 874 fF of wiring, the tile row as above and the
-planted layout fault caught.
+The drawn tile's own configuration, `signoff/alnflash_tile.toml`, has no DRC error, an
+LVS match and 874 fF of wiring, and catches the planted layout fault. It ends SIGNOFF OPEN
+on the tile row at ss_cold, as above.
 
 All six adc runs calibrate. On the schematic tile with estimated wires (commit 6cae3f1)
 the code centres hit 16 and 16 at tt, 15 and 15 at ss_cold and 15 and 15 at ff_hot. The
@@ -177,7 +183,8 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 `signoff/pending` lists every row and part that is not built or not met yet, with its
 reason, and CI prints it after every run. In short: the behavioural model and its rows,
 the logic's own benches and flow, the datasheet, the bootstrapped input legs, the DAC path's
-residual, a tile floorplan with less wire on the bus, the clock and the taps, the trips'
+residual, a comparator clock distributed over the array so that the tile decides in time at
+ss_cold, a tile floorplan with less wire on the bus, the clock and the taps, the trips'
 centring and spread in the whole ADC, and a whole-ADC run within the plan's 20 minutes of
 one core.
 
