@@ -197,14 +197,27 @@ mW, the clock tree's share 0.206 mW. The recorded trips less their taps average 
 CI on two CPUs
 ~~~~~~~~~~~~~~
 
+``taskset -c 2-7 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
+8dbb5fb (the present power-on reset, and the tile and aperture benches on the array's
+clock load): 59.4 minutes of wall time, exit 0, SIGNOFF OPEN on both configurations with
+every failing item on the pending list. The spec checks of the macro took 3305 s, and the
+six adc runs about 50 minutes each, all at once, while the two-CPU run below used the
+other two cores. The README's results table gives its figures.
+
+``taskset -c 0,1 bash .ci/run`` in the same way on commit 5f240bc (the present power-on
+reset, before the benches took the array's clock load): 168 minutes of wall time against
+the plan's 110, exit 0, SIGNOFF OPEN on the macro and SIGNOFF PASS on the tile's
+configuration. The spec checks of the macro took 9754 s, with the six adc runs in three
+rounds of 45 (tt), 54 (ss_cold) and 52 (ff_hot) minutes while six to eight other ngspice runs
+shared the machine. This is the last check of CI on two CPUs.
+
 ``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
 4735a28 (the drawn tile's extraction, 25-device comparators) with the shared folder beside
 it: 8517 s (142 minutes) against the plan's 110, exit 0, SIGNOFF OPEN on both
 configurations. The spec checks of the macro took 8219 s: the six adc runs in three rounds
 of 42.6 (tt), 44.9 (ss_cold) and 39.3 (ff_hot) minutes, while up to six other ngspice runs
 used the other cores, and the block benches after them. Every figure agreed with the hand
-runs of commit eb8d84d, which has the same circuit. This is the last check of CI on two
-CPUs.
+runs of commit eb8d84d, which has the same circuit.
 
 ``taskset -c 2-7 bash .ci/run`` in the same way on commit f13b03c (the comparator's output
 drivers) took 53 minutes on six CPUs, with the two-CPU run above on the other two, and ended

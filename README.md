@@ -57,7 +57,7 @@ have ended before it sweeps. A RECAL pulse starts a new calibration.
 
 The table gives each row of the specification and of the project's configuration that has a
 bench, from CI on six CPUs (`taskset -c 2-7 bash .ci/run` in a fresh clone of commit
-f13b03c with an empty HOME, and again on 8f80a30 with the same figures and SIGNOFF OPEN). Its decks are the ones that `signoff sim` writes, so the
+8dbb5fb with an empty HOME, SIGNOFF OPEN). Its decks are the ones that `signoff sim` writes, so the
 figures are the same as in hand runs with the same seeds. Whole-ADC rows give the two
 seeded mismatch samples at each corner they name, and simulate the extracted tile. The
 tile row reads the extracted tile. Every other row simulates the block's schematic on
@@ -68,18 +68,18 @@ the reason.
 |---|---|---|---|---|---|
 | ramp_codes | at least 16 codes | extracted tile | **15**, 16 | | |
 | ramp_monotonic | no reversal | extracted tile | 0, 0 | | |
-| analog_power | at most 1.0 mW | extracted tile | 0.905, 0.902 | | |
+| analog_power | at most 1.0 mW | extracted tile | 0.904, 0.904 | | |
 | cal_done | 1 | extracted tile | 1, 1 | 1, 1 | 1, 1 |
-| centre_codes | 16 hits | extracted tile | **15, 13** | **12, 12** | **15**, 16 |
+| centre_codes | 16 hits | extracted tile | **15, 13** | **12, 12** | **14**, 16 |
 | tile_decision | at most 2.0 ns | extracted tile | 1.20 to 1.30 | **no decision** | 0.92 to 0.96 |
 | tile_decision_ss_hot | at most 2.0 ns, ss at 125 C and 1.08 V | extracted tile | | **2.04 to 2.16** | |
 | clock_tree_power | at most 0.28 mW | extracted tile | **0.628, 0.628** | | |
-| capture_margin | at least 0 ns | extracted tile | 2.13, 1.62 | 0.04, 0.53 | 2.38, 1.90 |
-| analog_supply_wait | at least 2 uA | extracted tile | 62.1, 60.3 | 33.0, 33.1 | 162.0, 137.7 |
-| analog_supply_sweep | at least 50 uA | extracted tile | 2300, 2308 | 1983, 1980 | 2946, 2953 |
-| trip_mean | within 3 mV | extracted tile | **-7.6, -6.6** | **-3.3**, -2.8 | **-5.5, -5.1** |
-| trip_spread | at most 7.5 mV | extracted tile | **9.5, 8.6** | **13.8, 14.0** | **9.7**, 7.4 |
-| sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.7, 5.9 | 44.1, 45.6 | 1.98, 1.95 |
+| capture_margin | at least 0 ns | extracted tile | 1.87, 1.83 | 0.29, 0.53 | 2.44, 2.44 |
+| analog_supply_wait | at least 2 uA | extracted tile | 70.7, 71.2 | 39.6, 39.7 | 163.8, 150.5 |
+| analog_supply_sweep | at least 50 uA | extracted tile | 2302, 2309 | 1984, 1980 | 2947, 2954 |
+| trip_mean | within 3 mV | extracted tile | **-7.8, -6.6** | **-3.3**, -2.8 | **-5.5, -5.1** |
+| trip_spread | at most 7.5 mV | extracted tile | **9.5, 8.4** | **13.8, 14.0** | **9.6**, 7.3 |
+| sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.7, 5.8 | 44.3, 45.6 | 1.95, 1.90 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | schematic | 1, 1 | 1, 1 | 1, 1 |
 | por_startup_range | 1 release at both ramps, 1.08 and 1.32 V, -40 and 125 C | schematic | 1 each | 1 each | 1 each |
 | por_states | 1 release from each of 4 states | schematic | 1 each | 1 each | 1 each |
@@ -103,8 +103,7 @@ the reason.
 The offset bench holds the comparator's inputs at 0.625 V, the lowest threshold. The
 comparators that serve the higher thresholds, up to 0.975 V, have a larger offset sigma.
 
-The power-on reset, tile and aperture rows are from `signoff sim signoff/alnflash.toml`
-runs of the present benches. The power-on reset's release no longer moves with temperature
+The power-on reset's release no longer moves with temperature
 (see `doc/failures/por-threshold-at-crossed-corners.rst`). The tile bench loads the
 comparator clock with the drawn wire of the other 14 tiles, and the aperture bench loads
 the comparator clock and the bus with the wire of all 15, as in the macro. On that load the
