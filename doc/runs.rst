@@ -353,6 +353,13 @@ The kick compensation was tuned on shortened trip_shift decks (calibration mode 
 seven bisection steps): about 70 minutes of CPU for the MOS capacitor family and 89 for the
 timed variants, at most two runs at a time.
 
+The tile bench with the array's clock load ran with ``signoff sim signoff/alnflash.toml tile
+--corner tt,ss_cold,ff_hot -j 3`` and ``--corner ss_cold --at temp=125`` in about 4 minutes
+of wall time, about 3 minutes of CPU a run, next to the two-CPU CI; the three driver
+attempts ran the same at ss_cold, -40 and 125 C. ``signoff run signoff/alnflash_tile.toml``
+on the same tree took about 8 minutes. The aperture bench with the drawn tiles' wire took
+about 2 minutes a corner.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
@@ -396,13 +403,6 @@ at once. Each shared the machine with two CI runs. The results are in
      - 5
      - 7
      - under 1
-
-The tile bench with the array's clock load ran with ``signoff sim signoff/alnflash.toml tile
---corner tt,ss_cold,ff_hot -j 3`` and ``--corner ss_cold --at temp=125`` in about 4 minutes
-of wall time, about 3 minutes of CPU a run, next to the two-CPU CI; the three driver
-attempts ran the same at ss_cold, -40 and 125 C. ``signoff run signoff/alnflash_tile.toml``
-on the same tree took about 8 minutes. The aperture bench with the drawn tiles' wire took
-about 2 minutes a corner.
 
 The present power-on reset detector was run with ``signoff sim signoff/alnflash.toml por
 --schematic -j 7`` (38 runs, 10 s of wall time, 56 s of CPU, row por_startup_range
