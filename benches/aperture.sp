@@ -38,8 +38,8 @@ xmux vin dac cal hold holdb cclk bus vdda vss input_mux
 cinputs bus vss 81f
 * 45 comparator clock inputs on cclk at about 3.5 fF each
 cgates cclk vss 158f
-* wire of the 15 drawn tiles, from the extraction of one: 98 fF on cclk, 53 fF on the bus
-.param tiles=15 cclk_wire=98f bus_wire=53f
+* wire of the 15 drawn tiles, from the extraction of one: 44 fF on cclk, 53 fF on the bus
+.param tiles=15 cclk_wire=44f bus_wire=53f
 cbuswire bus vss {tiles*bus_wire}
 ccclkwire cclk vss {tiles*cclk_wire}
 xlogicclk lclkin lclk vdda vss sg13g2_inv_1

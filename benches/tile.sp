@@ -86,11 +86,11 @@ xlclkload lclkout lclk vdda 0 sg13g2_inv_1
 
 * input mux on VIN, with the other 14 tiles on the bus and the comparator clock
 * Their 42 comparators' inputs and clock gates are estimated (86 and 150 fF), and their cclk
-* wire is the drawn tile's extraction, 98 fF a tile. Their bus wire (53 fF a tile) is left
+* wire is the drawn tile's extraction, 44 fF a tile. Their bus wire (53 fF a tile) is left
 * out: the first-cut input mux cannot move 0.8 pF more by 20 mV within one track phase near
 * 0.6 V at ss_cold, so the overdrive could not be set. The aperture bench carries it.
 xmux vin dac cal hold holdb cclk bus vdda 0 input_mux
-.param other_tiles=14 cclk_wire=98f
+.param other_tiles=14 cclk_wire=44f
 cbusrest bus 0 86f
 ccclkrest cclk 0 {150f + other_tiles*cclk_wire}
 

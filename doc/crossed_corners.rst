@@ -47,9 +47,9 @@ aperture and dac benches).
 Comparator
 ----------
 
-The comparator with its output drivers (31 devices, commit f13b03c), from
-``signoff sim crossed/alnflash_crossed.toml comparator --corner ...`` and the same for
-``offset`` with ``--samples 16``:
+The comparator with its output drivers and the shorter latch devices (M5 and M6 0.3 um,
+M7 and M8 0.2 um long), from ``signoff sim crossed/alnflash_crossed.toml comparator
+--corner ...`` and the same for ``offset`` with ``--samples 16``:
 
 .. list-table:: comparator and offset benches
    :header-rows: 1
@@ -61,68 +61,69 @@ The comparator with its output drivers (31 devices, commit f13b03c), from
      - Offset sigma, 16 samples (mV)
      - Latch states and memory
    * - ss_fastrc_cold
-     - 0.976
-     - 40.5
+     - 0.923
+     - 38.8
      - 3.91
-     - 6.95
+     - 6.99
      - held, 0 errors
    * - ss_fastrc_hot
-     - 0.972
-     - 47.7
+     - 0.917
+     - 44.0
      - 4.06
      - 7.39
      - held, 0 errors
    * - ff_slowrc_cold
-     - 0.568
-     - 48.0
+     - 0.535
+     - 44.8
      - 4.36
-     - 7.25
+     - 7.24
      - held, 0 errors
    * - ff_slowrc_hot
-     - 0.617
-     - 73.4
+     - 0.588
+     - 55.6
      - 4.72
-     - **7.88**
+     - **7.85**
      - held, 0 errors
    * - ff_fastrc_hot_low
-     - 0.618
-     - 72.5
+     - 0.589
+     - 55.5
      - 4.72
-     - **7.93**
+     - **7.86**
      - held, 0 errors
    * - sf_cold
-     - 0.772
-     - 43.3
+     - 0.730
+     - 41.0
      - 4.20
-     - 7.01
+     - 7.03
      - held, 0 errors
    * - sf_hot
-     - 0.770
-     - 61.0
+     - 0.737
+     - 48.7
      - 4.39
-     - **7.52**
+     - 7.45
      - held, 0 errors
    * - fs_cold
-     - 0.710
-     - 44.0
-     - 4.06
-     - 7.15
+     - 0.665
+     - 41.7
+     - 4.05
+     - 7.23
      - held, 0 errors
    * - fs_hot
-     - 0.748
-     - 55.8
-     - 4.29
-     - **7.83**
+     - 0.706
+     - 49.0
+     - 4.28
+     - **7.78**
      - held, 0 errors
 
 The decision stays within 1 ns, and the gated-off and power-up states hold everywhere. The
-energy row is stated at typical (59.1 fJ), and at 125 C a decision costs up to 73.4 fJ. The
-offset sigma rises with temperature at the low supply and reaches 7.52 to 7.93 mV at 125 C
-and 1.08 V against 7.5 mV (7.29 mV at the locked ff_hot corner, 1.32 V). Sixteen samples
-fix a sigma only to about 18 %, but the rise is the same on every hot corner. A longer
-input pair would answer it, at the cost of a larger kick on the held bus. The case is open
-in signoff/pending. The 25-device comparator before the output drivers read 6.91 to
-7.63 mV and decided in 0.64 to 1.11 ns at the same corners.
+energy row is stated at typical (54.7 fJ), and at 125 C and 1.08 V a decision costs up to
+55.6 fJ. The offset sigma rises with temperature at the low supply and reaches 7.78 to
+7.86 mV on ff and fs transistors at 125 C and 1.08 V against 7.5 mV (7.04 mV at the
+locked ff_hot corner, 1.32 V). Sixteen samples fix a sigma only to about 18 %, but the rise
+is the same on every hot corner. A longer input pair would answer it, at the cost of a
+larger kick on the held bus. The case is open in signoff/pending. With the longer latch
+devices the same benches read 6.95 to 7.93 mV and decided in 0.57 to 0.98 ns at these
+corners.
 
 Power-on reset and ladder
 -------------------------
@@ -177,9 +178,10 @@ Input path
 ----------
 
 The aperture bench runs the first-cut input mux, which the core still uses. These runs
-loaded the bus and the comparator clock with estimates; the bench now carries the drawn
-tiles' wire on both, which at the locked corners moves the spread to 32 to 182 ps and the
-pedestal difference to -0.7 to -14.3 mV.
+(commit 4735a28) loaded the bus and the comparator clock with estimates and were not
+repeated since. The bench now carries the drawn tiles' wire on both, and with the present
+tile and cclk driver the locked corners read a spread of 32.9 to 137 ps and a pedestal
+difference of -0.70 to -7.89 mV.
 
 .. list-table:: aperture bench
    :header-rows: 1
@@ -244,45 +246,45 @@ open in signoff/pending with their three recorded tries.
 Drawn tile
 ----------
 
-The tile bench on the extraction of the drawn tile with the comparator's output drivers
-(commit f13b03c), from ``signoff sim crossed/alnflash_crossed.toml tile --corner ...``,
-against 2.0 ns:
+The tile bench on the extraction of the drawn tile, with the wire of the other 14 tiles on
+the comparator clock as in the macro, from ``signoff sim crossed/alnflash_crossed.toml tile
+--corner ...``, against 2.0 ns. The tile has the layout with less wire on the comparator's
+nodes and clock, the shorter latch devices and the resized cclk driver (see the note on the
+tile decision on the array's clock).
 
 .. list-table:: tile bench, extracted tile
    :header-rows: 1
 
    * - Corner
      - Decision, clock to output (ns)
-     - Before the output drivers (ns)
    * - ss_fastrc_cold
-     - **1.88 to 2.03**
-     - 2.01 to 2.75
+     - 1.67 to 1.79
    * - ss_fastrc_hot
-     - 1.71 to 1.86
-     - 1.86 to 2.68
+     - 1.52 to 1.64
    * - ff_slowrc_cold
-     - 0.95 to 1.05
-     - 1.01 to 1.44
+     - 0.85 to 0.93
    * - ff_slowrc_hot
-     - 1.06 to 1.14
-     - 1.26 to 1.53
+     - 0.91 to 1.01
    * - ff_fastrc_hot_low
-     - 1.06 to 1.13
-     - 1.24 to 1.54
+     - 0.92 to 1.00
+   * - sf_cold
+     - 1.20 to 1.30
+   * - sf_hot
+     - 1.19 to 1.30
+   * - fs_cold
+     - 1.07 to 1.24
+   * - fs_hot
+     - 1.11 to 1.26
 
-With slow transistors and fast passives in the cold, the rising decision misses the row by
-27 ps, where the locked ss_cold corner then met it by 15 ps (1.96 to 1.99 ns). These runs
-loaded the comparator clock with 150 fF for the rest of the array. With the drawn wire of
-the other 14 tiles on it, as the bench now has, the tile reaches no decision within the
-clock's high phase at ss_cold and takes 2.04 to 2.16 ns on slow transistors at 125 C (see
-the note on the tile decision on the array's clock), so the crossed slow corners are not
-rerun until the clock is mended. The cases are open in signoff/pending.
+Slow transistors with fast passives in the cold remain the slowest case, 0.21 ns inside
+the row, against 1.74 to 1.76 ns at the locked ss_cold corner.
 
 DAC path and select drivers
 ---------------------------
 
 The dac bench with one firing a step, against 0.1 mV for both residuals and 1.32 V for the
-largest oxide voltage of a boosted device. The line's level above VDD is the selected
+largest oxide voltage of a boosted device, from commit 4735a28, before the present cclk
+driver (at the locked corners the residuals moved by less than 0.25 mV with it). The line's level above VDD is the selected
 lines' lowest and highest at the read, and the rise is from the input to VDD plus 0.3 V.
 
 .. list-table:: dac bench

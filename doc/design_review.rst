@@ -155,11 +155,11 @@ Findings on the second revision
    * - DR14
      - Comparator offset sigma about 10 mV against 7.5 mV.
      - major
-     - Larger cross-coupled devices and a narrower tail.
+     - A longer input pair, cross-coupled devices above minimum length and a narrow tail.
      - The offset bench's search on 16 seeded samples at each corner (row
-       comparator_offset_sigma): 7.11 mV at tt, 6.94 mV at ss_cold and 7.29 mV at ff_hot with
-       the output drivers (CI, commit f13b03c), and 7.52 to 7.93 mV at 125 C and 1.08 V
-       at the crossed corners (pending).
+       comparator_offset_sigma): 7.06 mV at tt, 7.02 mV at ss_cold and 7.04 mV at ff_hot
+       with the shorter latch devices (signoff sim, in the run table), and 7.78 to 7.86 mV at
+       125 C and 1.08 V at three crossed corners (pending).
    * - DR15
      - References and VIN ahead of the supply forward-bias the switches.
      - minor
@@ -179,9 +179,9 @@ Findings on the second revision
      - A DAC time constant of at most 0.5 ns and boosted select lines.
      - Select drivers on the 25 lines and the hold capacitor halved to 0.24 pF. The dac
        bench fires one comparator on tap 40 at every step and prints residual_mv against
-       the selected tap (row dac_residual: 0.24, 3.01 and 0.118 mV at tt, ss_cold and
+       the selected tap (row dac_residual: 0.224, 2.82 and 0.118 mV at tt, ss_cold and
        ff_hot) and residual_own_tap_mv against the firing comparator's own tap (row
-       dac_residual_own_tap: 0.65, 3.80 and 0.70 mV), both pending, and the two-cycle
+       dac_residual_own_tap: 0.63, 3.57 and 0.70 mV), both pending, and the two-cycle
        fallback (0.35, 0.26 and 0.18 mV). The adc bench prints bus_error_mv.
    * - DR18
      - Firing counts matched for one group only.
@@ -317,7 +317,7 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - The tile bench put 150 fF on cclk, where the drawn tiles put 1.5 pF, so its decision
        at ss_cold was read on a fast clock edge.
      - major
-     - Open: a clock buffer in each tile. Three larger drivers missed (note on the tile
-       decision on the array's clock).
+     - Less drawn wire on the comparator's nodes and on cclk, shorter latch devices and a
+       resized cclk driver (note on the tile decision on the array's clock).
      - The tile bench with the other tiles' cclk wire (rows tile_decision and
-       tile_decision_ss_hot, pending).
+       tile_decision_ss_hot).

@@ -360,6 +360,67 @@ attempts ran the same at ss_cold, -40 and 125 C. ``signoff run signoff/alnflash_
 on the same tree took about 8 minutes. The aperture bench with the drawn tiles' wire took
 about 2 minutes a corner.
 
+Tile decision on the array's clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs behind the present tile, comparator and clock tree, on the development machine
+with six to ten ngspice runs at once. Every ``signoff sim`` command is on
+``signoff/alnflash.toml`` unless it names the tile's own configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Runs
+     - CPU minutes a run
+   * - ``adc_full --corner tt,ss_cold,ff_hot --samples 2 -j 6``
+     - 6
+     - 42 to 44
+   * - ``signoff run signoff/alnflash_tile.toml`` (drc, lvs, pex, three tile runs)
+     - 1
+     - about 8 in all
+   * - ``signoff sim signoff/alnflash_tile.toml tile --corner ...`` and ``tile --corner
+       ss_cold --at temp=125``
+     - 4
+     - 2 to 3
+   * - ``aperture --corner tt,ss_cold,ff_hot``
+     - 3
+     - about 2
+   * - ``dac --corner tt,ss_cold,ff_hot``
+     - 3
+     - about 3
+   * - ``comparator --corner tt,ss_cold,ff_hot`` and ``offset ... --samples 16``
+     - 3 and 48
+     - about 1.5, and under 0.1 a sample
+   * - ``crossed/alnflash_crossed.toml`` tile, comparator, offset at the nine crossed corners
+     - 9, 9 and 144
+     - 2 to 3, about 1.5, under 0.1 a sample
+   * - Copies of the ss_cold tile deck run by hand, with capacitors removed, devices resized
+       or a clock buffer added in the extracted netlist
+     - about 40
+     - 2 to 3
+
+``signoff sim signoff/alnflash.toml trip_shift -j 3 --corner tt,ss_cold,ff_hot --samples 0
+--at group=0 --at pair=0`` (the first half of ``make trip-shift``) on the same tree, three
+runs on two cores in about 28 minutes of wall time, gave these trips less their taps
+(calibration mode) and calibration-to-conversion shifts, in mV at 0.625, 0.8 and 0.975 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip less tap
+     - Calibration less conversion
+   * - tt
+     - -2.84, -2.97, -4.91
+     - +1.38, +1.75, +0.94
+   * - ss_cold
+     - -1.03, +0.03, -6.59
+     - +2.19, +5.75, +1.38
+   * - ff_hot
+     - -0.41, -2.78, -5.53
+     - +0.13, -0.31, +0.06
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 

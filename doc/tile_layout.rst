@@ -32,7 +32,7 @@ Metal4 line over the full height at the same x, and the ladder line leaves the u
      - 0 to 42.0
    * - Comparators 0, 1 and 2, 33.0 um each
      - 5.8 to 104.8
-     - 0.8 to 24.0
+     - 0.8 to 23.0
    * - Tap switches (five transmission gates)
      - 106.3 to 125.2
      - 0.8 to 32.1
@@ -82,12 +82,19 @@ The comparator has three channels: below the NMOS row, between the rows and abov
 PMOS row. The StrongARM devices (M1 to M12 and the dummies) face their sources and drains
 to the middle channel and their gates outwards, while the latch, the clock gate and the
 output drivers (M13 to M31) face their gates to the middle. The nodes ``xp``, ``xn`` and
-``tail`` therefore never leave the middle channel, and ``outp`` and ``outn`` leave it only through one jumper
-each to the cross-coupled gates of M5, M6, M7 and M8. A track runs only over the span of
-its own stubs and jumper, so a slot of the channel carries a latch net wherever the core's
-net in that slot does not reach. The script stops with an error when two stubs of
-different nets come closer than the Metal2 spacing, and joins stubs of one net that meet
-a track less than 0.6 um apart with one via and a Metal2 bar.
+``tail`` therefore never leave the middle channel, and ``outp`` and ``outn`` leave it
+only through one jumper each to the cross-coupled gates of M5, M6, M7 and M8. A track runs
+only over the span of its own stubs and jumper, so a slot of the channel carries a latch
+net wherever the core's net in that slot does not reach. The script stops with an error
+when two stubs of different nets come closer than the Metal2 spacing, measured across the
+diagonal where their pads meet corner to corner, and joins stubs of one net that meet a
+track less than 0.6 um apart with one via and a Metal2 bar.
+
+The channels sit as close to the rows as the Metal2 area and spacing rules allow, because
+every jumper and most stubs cross the gaps. The NMOS row stands 0.3 um above the last
+lower slot and the first middle slot is level with the top of the tallest NMOS device.
+The PMOS row stands 0.2 um above the last middle slot, and the first upper slot 0.1 um
+above the PMOS row.
 
 .. list-table::
    :header-rows: 1
@@ -95,25 +102,30 @@ a track less than 0.6 um apart with one via and a Metal2 bar.
    * - Channel
      - Tracks, from the bottom up
    * - Below the NMOS row
-     - latch nets, ``vss``, ``clk``, ``vss``, ``inn``, ``inp``, ``vss``, ``en``, ``outn``,
-       ``outp``
+     - latch nets, ``vss``, empty, ``clk``, empty, ``vss``, ``inn``, ``inp``, ``vss``,
+       empty, ``outp``, ``en``, ``outn``
    * - Between the rows
-     - ``vss``, ``tail``, free, ``outp``, ``xn``, free, ``xp``, ``outn``, free, ``vdd``
+     - ``tail``, ``vss``, empty, ``xn``, free, ``xp``, free, ``outp`` left and ``outn``
+       right, free, ``vdd``
    * - Above the PMOS row
-     - ``outp``, ``outn``, ``vdd``, ``clk``, ``vdd``, latch nets
+     - ``outp``, empty, ``outn``, empty, ``vdd``, empty, ``clk``, empty, ``vdd``, latch nets
 
 The supplies, the clock, the bus (``inp``) and the tap line (``inn``) run through all
 three comparators and are tapped at the lanes. The slots marked free are empty over the
-core and carry latch nets beside it. The latch PMOS devices M19, M21 and M23 sit straight
-above M20, M22 and M24, whose gates they share, so that their gate stubs meet.
+core and carry latch nets beside it, and the empty ones carry nothing. The latch PMOS
+devices M19, M21 and M23 sit straight above M20, M22 and M24, whose gates they share, so
+that their gate stubs meet.
 
 Each decision keeps to its own side of the core. M26, M27 and the driver M30 stand left
 of M17, M13 and M14, so that ``decide_p`` and ``decide_pb`` never cross the core, and
 M28, M29 and M31 stand right of M15, M16 and M18 for ``decide_n``. The drain of M30 is
 ``q``, but it has its own jumper straight up to the decision line, which passes over it on
-the way to the left edge, so that ``q`` needs no track across the core. The NMOS row
-starts 2.3 um into the comparator, because left of the centre the PMOS row gained two
-devices and the NMOS row only one.
+the way to the left edge, so that ``q`` needs no track across the core. ``decide_p`` has
+its jumper midway between M17 and M13 and ``decide_pb`` at M30, 2.9 um apart, and likewise
+``decide_n`` and ``decide_nb`` on the right. Side by side at 1.3 um the two jumpers of a
+decision coupled 0.9 to 1.1 fF, which counts twice because the nets swing against each
+other. The NMOS row starts 2.3 um into the comparator, because left of the centre the
+PMOS row gained two devices and the NMOS row only one.
 
 Matching
 --------
@@ -129,14 +141,21 @@ dummies have gate, source and drain on ``vssa``.
 
 Each track of ``xp``, ``xn``, ``outp`` and ``outn`` is drawn over the union of its own
 span and the mirror image of its partner's, so both halves carry equal track lengths.
-``outp`` and ``xn``, and ``xp`` and ``outn``, are neighbours, and the other side of each is
-a free slot, so every half sees the same kind of neighbour. The clock and the bus lie in
-the outer channels, separated from the output tracks by supply tracks, and never run
-beside an internal node. No decision node runs beside an output track over the core.
-A ``decide_p`` track there put 1.8 fF on ``outn`` alone, and the bench then found every
-trip at the lowest step of its search. The side lines ``d0`` to ``d2`` keep two empty
-tracks either side, because each runs for most of the tile and its wire sets how fast
-``q`` moves.
+M5 to M8 face their output contacts outwards, and each output's jumper stands 1.3 um from
+the centre on its own side, over its own contacts in M5 and M7 (or M6 and M8). ``outp``
+and ``outn`` then share one middle slot without meeting, and cross only in the short
+pieces to the cross-coupled gates, which lie in the outer channels with an empty slot
+between them. ``outn`` takes the slot nearer the NMOS row and ``outp`` the one nearer the
+PMOS row, so the two carry the same wire. Over the core ``xn``, ``xp`` and the outputs
+have an empty or free slot on either side, and ``tail`` lies lowest, beside ``vss``. The
+clock and the bus lie in the outer channels, separated from the output tracks by supply
+tracks, and never run beside an internal node. The clock keeps an empty slot either side,
+which takes the tile's ``cclk`` wire from 98 to 44 fF, so that the clock tree's last
+inverter edges the array's clock fast enough at ss_cold. No decision node runs beside an output
+track over the core. A ``decide_p`` track there put 1.8 fF on ``outn`` alone, and the
+bench then found every trip at the lowest step of its search. The side lines ``d0`` to
+``d2`` keep two empty tracks either side, because each runs for most of the tile and its
+wire sets how fast ``q`` moves.
 
 .. list-table::
    :header-rows: 1
@@ -171,22 +190,17 @@ its gate on the bus, rebuilds the layout and expects LVS to fail.
    * - LVS (Magic and netgen against ``spice/tile.spice``)
      - match
    * - Extraction (``signoff extract signoff/alnflash_tile.toml tile``)
-     - 874 fF of wiring
+     - 795 fF of wiring
    * - Planted fault (input pair gate on the bus)
      - caught by LVS
    * - tile_decision at tt
-     - 1.05 to 1.12 ns, trip 21 mV below the tap
+     - 0.93 to 1.02 ns, trip 17 mV below the tap
    * - tile_decision at ff_hot
-     - 0.84 to 0.89 ns, trip 23 mV below the tap
+     - 0.73 to 0.80 ns, trip 17 mV below the tap
    * - tile_decision at ss_cold
-     - 1.96 to 1.98 ns against 2.0 ns, trip 15 mV below the tap
-
-The row is met at all three corners, at ss_cold by 15 ps. Of the 1.96 to 1.98 ns there,
-about 1.0 ns passes before the core output reaches half swing, and about 0.55 ns more
-before ``decide_p`` or ``decide_n`` follows, because the inverter's PMOS conducts only
-once the slowly falling output is near the middle of the supply. At ff_hot the tile
-already reads high at the lowest step of the bench's search (23 mV below the tap), so its
-trip may lie lower still, and the square wave of the second pass is centred on that step.
+     - 1.74 to 1.76 ns, trip 11 mV below the tap
+   * - tile_decision_ss_hot (``signoff/alnflash.toml``, ss at 125 C and 1.08 V)
+     - 1.51 to 1.66 ns, trip 17 mV below the tap
 
 The three comparators carry the same wire within 0.1 fF. For comparator 0 the extraction
 gives, summed over every capacitor on the net:
@@ -197,21 +211,23 @@ gives, summed over every capacitor on the net:
    * - Node
      - Wire (fF)
    * - ``xp``, ``xn``
-     - 5.12, 4.68
+     - 3.76, 3.58
    * - ``outp``, ``outn``
-     - 6.86, 6.88
+     - 5.33, 5.30
    * - ``tail``, ``mid``
-     - 7.28, 1.39
+     - 5.59, 1.21
    * - ``decide_p``, ``decide_n``
-     - 4.38, 4.80
+     - 3.25, 3.14
    * - ``decide_pb``, ``decide_nb``
-     - 3.53, 4.38
+     - 2.21, 3.50
+   * - ``cclk`` (the whole tile, with its through line)
+     - 43.6
    * - ``d0``, ``d1``, ``d2`` (with the side lines)
-     - 13.3, 15.2, 17.2
+     - 12.4, 14.2, 16.1
 
 ``xp`` and ``xn`` have tracks of equal length, but the input pair is not mirrored
 between them (``xp`` drains its outer halves, ``xn`` its inner ones), and the extraction
-gives ``xp`` 0.44 fF more.
+gives ``xp`` 0.18 fF more.
 
 The tile's own wires come from the extraction, so ``spice/tile.spice`` holds no estimated
 loads. The select, decision and enable lines to the logic and the DAC line share carry

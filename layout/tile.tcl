@@ -18,6 +18,7 @@ set decap_side 36.5
 set track_pitch 0.5
 set lane_pitch 0.9
 set jumper_pitch 0.8
+set core_jumper 1.3
 set device_gap 0.5
 set narrow_finger 0.58
 
@@ -29,9 +30,11 @@ set nmos_start 2.3
 # The StrongARM devices turn their sources and drains to the middle channel and the latch
 # turns its gates there, so that xp, xn and tail never leave that channel. The core is
 # mirrored about the gap between m5 and m6, and between m7 and m8 above it, with the
-# input pair around m5 and m6 so that the cross-coupled gates meet at the centre. The
-# inverter on each decision and its output driver stand beside that decision's own
-# devices, so that decide_p stays left of the core and decide_n right of it.
+# input pair around m5 and m6 so that the cross-coupled gates meet at the centre. m5 to m8
+# turn their output contacts away from the centre, so that outp and outn meet only in the
+# short pieces to the cross-coupled gates. The inverter on each decision and its output
+# driver stand beside that decision's own devices, so that decide_p stays left of the
+# core and decide_n right of it.
 set comparator_nmos [list \
     m26 nmos 0.4 0.13 decide_pb decide_p vss top \
     m17 nmos 0.3 0.13 qb decide_p vss top \
@@ -39,8 +42,8 @@ set comparator_nmos [list \
     dummy0 nmos $pair_w/2 $pair_l vss vss vss bottom \
     m3a nmos $pair_w/2 $pair_l tail inp xp bottom \
     m4a nmos $pair_w/2 $pair_l xn inn tail bottom \
-    m5 nmos 1 0.4 xp outn outp bottom \
-    m6 nmos 1 0.4 outn outp xn bottom \
+    m5 nmos 1 0.3 outp outn xp bottom \
+    m6 nmos 1 0.3 xn outp outn bottom \
     m4b nmos $pair_w/2 $pair_l tail inn xn bottom \
     m3b nmos $pair_w/2 $pair_l xp inp tail bottom \
     dummy1 nmos $pair_w/2 $pair_l vss vss vss bottom \
@@ -59,8 +62,8 @@ set comparator_pmos [list \
     m14 pmos 0.85 0.13 decide_p outp en bottom \
     m9 pmos 0.3 0.13 outp clk vdd top \
     m11 pmos 0.3 0.13 vdd clk xp top \
-    m7 pmos 0.4 0.3 vdd outn outp top \
-    m8 pmos 0.4 0.3 outn outp vdd top \
+    m7 pmos 0.4 0.2 outp outn vdd top \
+    m8 pmos 0.4 0.2 vdd outp outn top \
     m12 pmos 0.3 0.13 xn clk vdd top \
     m10 pmos 0.3 0.13 vdd clk outn top \
     m16 pmos 0.85 0.13 en outn decide_n bottom \
@@ -77,14 +80,17 @@ set core_left_pmos {m30 m27 m14 m9 m11 m7}
 # comparator track slots, bottom up, in the channel below the NMOS row, between the rows and
 # above the PMOS row
 # A supply name is a track through the whole array. A slot marked * takes latch nets, which
-# may also share a slot of the core where their spans do not meet. Each half of a pair has
-# the opposite half of the other pair on one side and an empty slot on the other, and
-# supply tracks keep the clock and the bus off the outputs. The stub of m11 (xp) stands
-# over that of m4a (xn), so xp must lie two slots above xn.
+# may also share a slot of the core where their spans do not meet, and a slot marked - stays
+# empty. outp and outn share one middle slot, left and right of the centre, and cross in
+# the outer channels, outn nearer the NMOS row below it and outp nearer the PMOS row above
+# it, so that both carry the same wire. Empty and free slots keep the inner nets apart
+# over the core, and supply tracks keep the clock and the bus off the outputs. The clock
+# keeps an empty slot either side, which halves its wire and so the clock tree's load. The
+# stub of m11 (xp) stands over that of m4a (xn), so xp must lie two slots above xn.
 set comparator_slots {
-    lower {* * * vss clk vss inn inp vss en outn outp}
-    middle {vss tail * outp xn * xp outn * vdd}
-    upper {outp outn vdd clk vdd * * * *}
+    lower {* * vss - clk - vss inn inp vss - outp en outn}
+    middle {tail vss - xn * xp * {outp outn} * vdd}
+    upper {outp - outn - vdd - clk - vdd * *}
 }
 set shared_nets {vss vdd clk inp inn}
 set mirrored {xp xn outp outn}
@@ -93,10 +99,12 @@ set mirrored {xp xn outp outn}
 # their gate stubs meet
 set latch_stacks {m19 m20 m21 m22 m23 m24}
 
-# jumper of each latch net, next to one of its devices
+# jumper of each latch net, next to one of its devices or midway between two
 # The drain of m30 is q, taken by its own jumper straight up to the decision line, which
 # passes over it on its way to the left edge, so that q needs no track across the core.
-set latch_jumpers {decide_p m17 decide_n m18 qb m20 q m22 en m2 clear m25 decide_pb m26 decide_nb m28 q_driver m30}
+# Each decision and its inverse take jumpers more than 2 um apart, because they swing
+# against each other.
+set latch_jumpers {decide_p {m17 m13} decide_n {m18 m15} qb m20 q m22 en m2 clear m25 decide_pb m30 decide_nb m31 q_driver m30}
 
 # tap switch devices
 set switch_nmos [list \
@@ -378,7 +386,9 @@ proc taps {plan x1 x2 well_x1 well_x2 ties} {
     rect nwell $well_x1 [dict get $plan nwell] $well_x2 [expr {[dict get $plan ntap] + 0.6}]
 }
 
-# Heights of the comparator's slots and rows, bottom up from y.
+# Heights of the comparator's slots and rows, bottom up from y. The gaps between rows and
+# channels are the smallest that keep the Metal2 area and spacing rules, because every
+# jumper and most stubs cross them.
 proc comparator_plan {slots nmos pmos y} {
     global track_pitch
     lassign [row_extent $nmos 1 each] nlow nhigh
@@ -387,13 +397,13 @@ proc comparator_plan {slots nmos pmos y} {
     set y [expr {$y + 1.1}]
     foreach channel {lower middle upper} {
         if {$channel eq "middle"} {
-            dict set plan nrow [expr {$y + 0.5 - $nlow}]
-            set y [expr {$y + 0.5 - $nlow + $nhigh + 0.8}]
+            dict set plan nrow [expr {$y - 0.2 - $nlow}]
+            set y [expr {$y - 0.2 - $nlow + $nhigh}]
         }
         if {$channel eq "upper"} {
-            dict set plan prow [expr {$y + 0.3 - $plow}]
-            dict set plan nwell [expr {$y - 0.1}]
-            set y [expr {$y + 0.3 - $plow + $phigh + 1.0}]
+            dict set plan prow [expr {$y - 0.3 - $plow}]
+            dict set plan nwell [expr {$y - 0.3}]
+            set y [expr {$y - 0.3 - $plow + $phigh + 0.1}]
         }
         set ys {}
         foreach slot [dict get $slots $channel] {
@@ -405,6 +415,16 @@ proc comparator_plan {slots nmos pmos y} {
     dict set plan ntap [expr {$y + 0.2}]
     dict set plan top [expr {$y + 0.6}]
     return $plan
+}
+
+# index of the slot that names a net, or -1
+proc named_slot {names net} {
+    set i 0
+    foreach entry $names {
+        if {$net in $entry} {return $i}
+        incr i
+    }
+    return -1
 }
 
 # y of the slot of a supply net in a channel nearest to y
@@ -428,7 +448,8 @@ proc stub_shapes {stub} {
 }
 
 # A stub of the first list that comes within Metal2 spacing of a stub of another net in
-# the second, with that stub.
+# the second, with that stub. Pads that meet corner to corner are measured across the
+# diagonal, as the kit's deck measures them.
 proc stub_clashes {stubs others} {
     foreach a $stubs {
         foreach b $others {
@@ -437,7 +458,7 @@ proc stub_clashes {stubs others} {
                 foreach q [stub_shapes $b] {
                     set x_gap [expr {max([lindex $r 0] - [lindex $q 2], [lindex $q 0] - [lindex $r 2])}]
                     set y_gap [expr {max([lindex $r 1] - [lindex $q 3], [lindex $q 1] - [lindex $r 3])}]
-                    if {$x_gap < 0.205 && $y_gap < 0.205} {return [list $a $b]}
+                    if {hypot(max($x_gap, 0), max($y_gap, 0)) < 0.205} {return [list $a $b]}
                 }
             }
         }
@@ -448,7 +469,7 @@ proc stub_clashes {stubs others} {
 # Draw comparator k from x0: rows, stubs, slot tracks and jumpers.
 proc draw_comparator {x0 k} {
     global comparator_nmos comparator_pmos comparator_slots comparator_plan shared_nets mirrored
-    global latch_jumpers latch_stacks jumper_pitch device_x core_centre nmos_start pmos_start comparator_width corridor_y
+    global latch_jumpers latch_stacks jumper_pitch core_jumper device_x core_centre nmos_start pmos_start comparator_width corridor_y
     set plan $comparator_plan
     set slots $comparator_slots
     set centre [expr {$x0 + $core_centre}]
@@ -483,12 +504,16 @@ proc draw_comparator {x0 k} {
         lappend stubs [list [expr {$way eq "up" ? "upper" : "middle"}] $net $x $y]
     }
 
-    # Put each output's jumper on the far side of the centre, over the cross-coupled gates it
-    # drives, and each latch jumper by one of its devices.
-    set jumper_x [dict create outp [on_grid [expr {$centre + 0.8}]] outn [on_grid [expr {$centre - 0.8}]]]
+    # Put each output's jumper on its own side of the centre, over its own contacts in m5 and
+    # m7 or m6 and m8, and each latch jumper by its devices.
+    set jumper_x [dict create outp [on_grid [expr {$centre - $core_jumper}]] outn [on_grid [expr {$centre + $core_jumper}]]]
     set anchors {}
-    foreach {net device} $latch_jumpers {lappend anchors [list $net [dict get $device_x $device]]}
-    set x [expr {$centre - 0.8}]
+    foreach {net devices} $latch_jumpers {
+        set sum 0.0
+        foreach device $devices {set sum [expr {$sum + [dict get $device_x $device]}]}
+        lappend anchors [list $net [expr {$sum / [llength $devices]}]]
+    }
+    set x [expr {$centre - $core_jumper}]
     foreach item [lsort -real -decreasing -index 1 $anchors] {
         lassign $item net anchor
         if {$anchor > $centre} continue
@@ -496,7 +521,7 @@ proc draw_comparator {x0 k} {
         dict set jumper_x $net [on_grid $x]
     }
     if {$x < $x0 + 0.8} {error "comparator jumpers overrun the comparator at $x"}
-    set x [expr {$centre + 0.8}]
+    set x [expr {$centre + $core_jumper}]
     foreach item [lsort -real -index 1 $anchors] {
         lassign $item net anchor
         if {$anchor < $centre} continue
@@ -544,10 +569,10 @@ proc draw_comparator {x0 k} {
         foreach key [lsort [dict keys $spans]] {
             lassign $key channel net
             set names [dict get $slots $channel]
-            if {$pass eq "named" && $net ni $names} continue
-            if {$pass eq "free" && $net in $names} continue
+            if {$pass eq "named" && [named_slot $names $net] < 0} continue
+            if {$pass eq "free" && [named_slot $names $net] >= 0} continue
             lassign [dict get $spans $key] x1 x2
-            set candidates [expr {$pass eq "named" ? [lsearch $names $net] : [lsearch -all -not -regexp $names "^([join $shared_nets |])\$"]}]
+            set candidates [expr {$pass eq "named" ? [named_slot $names $net] : [lsearch -all -not -regexp $names "^([join [concat $shared_nets -] |])\$"]}]
             if {$channel eq "lower"} {set candidates [lreverse $candidates]}
             set found ""
             foreach index $candidates {

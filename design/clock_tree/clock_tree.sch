@@ -131,30 +131,30 @@ C {lab_pin.sym} 1020 800 0 0 {name=l94 sig_type=std_logic lab=cclkn}
 C {lab_pin.sym} 1060 770 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 800 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {cclk predriver} 980 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 800 0 0 {name=MNCD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 800 0 0 {name=MNCD1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 770 0 1 {name=l97 sig_type=std_logic lab=cclkq}
 C {lab_pin.sym} 1320 800 0 0 {name=l98 sig_type=std_logic lab=cclkp}
 C {lab_pin.sym} 1360 830 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1360 800 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {cclk driver stage, taper of three} 1280 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 1000 0 0 {name=MPCD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 1000 0 0 {name=MPCD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 1030 0 1 {name=l101 sig_type=std_logic lab=cclkq}
 C {lab_pin.sym} 120 1000 0 0 {name=l102 sig_type=std_logic lab=cclkp}
 C {lab_pin.sym} 160 970 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 160 1000 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {cclk driver stage, taper of three} 80 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1000 0 0 {name=MNCD2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1000 0 0 {name=MNCD2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 970 0 1 {name=l105 sig_type=std_logic lab=cclk}
 C {lab_pin.sym} 420 1000 0 0 {name=l106 sig_type=std_logic lab=cclkq}
 C {lab_pin.sym} 460 1030 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 1000 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {cclk driver: 45 comparator clocks and 600 um of spine, about 280 fF} 380 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1000 0 0 {name=MPCD2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cclk driver: 45 comparator clocks and the drawn wire of 15 tiles, about 0.8 pF} 380 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1000 0 0 {name=MPCD2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1030 0 1 {name=l109 sig_type=std_logic lab=cclk}
 C {lab_pin.sym} 720 1000 0 0 {name=l110 sig_type=std_logic lab=cclkq}
 C {lab_pin.sym} 760 970 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 1000 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {cclk driver: 45 comparator clocks and 600 um of spine, about 280 fF} 680 1050 0 0 0.2 0.2 {}
+T {cclk driver: 45 comparator clocks and the drawn wire of 15 tiles, about 0.8 pF} 680 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MNFD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 1 {name=l113 sig_type=std_logic lab=fd1}
 C {lab_pin.sym} 1020 1000 0 0 {name=l114 sig_type=std_logic lab=cclk}
@@ -203,7 +203,3 @@ C {lab_pin.sym} 120 1400 0 0 {name=l142 sig_type=std_logic lab=lclkb}
 C {lab_pin.sym} 160 1370 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 160 1400 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {logic clock: drives one kit inverter} 80 1450 0 0 0.2 0.2 {}
-C {capa.sym} 440 1400 0 0 {name=C1 m=1 value=120f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 440 1370 0 0 {name=l145 sig_type=std_logic lab=cclk}
-C {lab_pin.sym} 440 1430 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {cclk spine estimate: 600 um of Metal3 at 0.2 fF/um} 380 1450 0 0 0.2 0.2 {}

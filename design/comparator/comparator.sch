@@ -39,25 +39,25 @@ C {lab_pin.sym} 640 200 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 640 170 0 0 {name=l15 lab=xn}
 C {lab_pin.sym} 640 230 0 0 {name=l16 lab=tail}
 T {separate device from M3, own mismatch draw} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 400 0 0 {name=M5 l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 400 0 0 {name=M5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 400 0 2 {name=l17 lab=outn}
 C {lab_pin.sym} 640 400 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 640 370 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 640 430 0 0 {name=l20 lab=xp}
-T {long, its mismatch is 2.3 mV at the input against the pair's 6.6 mV} 660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 600 0 0 {name=M6 l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shorter than the pair, so the drawn outputs regenerate in time at ss_cold} 660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 600 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 600 0 2 {name=l21 lab=outp}
 C {lab_pin.sym} 640 600 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 640 570 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 640 630 0 0 {name=l24 lab=xn}
 T {matches M5} 660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 800 0 0 {name=M7 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 800 0 0 {name=M7 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 800 0 2 {name=l25 lab=outn}
 C {lab_pin.sym} 640 800 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 640 770 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 640 830 0 0 {name=l28 lab=outp}
-T {restores the losing side to vdd, long for matching} 660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1000 0 0 {name=M8 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores the losing side to vdd, short for the same reason} 660 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1000 0 0 {name=M8 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 1000 0 2 {name=l29 lab=outp}
 C {lab_pin.sym} 640 1000 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 640 970 0 0 {name=l31 lab=vdd}

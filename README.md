@@ -56,9 +56,10 @@ have ended before it sweeps. A RECAL pulse starts a new calibration.
 ## Results
 
 The table gives each row of the specification and of the project's configuration that has a
-bench, from CI on six CPUs (`taskset -c 2-7 bash .ci/run` in a fresh clone of commit
-8dbb5fb with an empty HOME, SIGNOFF OPEN). Its decks are the ones that `signoff sim` writes, so the
-figures are the same as in hand runs with the same seeds. Whole-ADC rows give the two
+bench, from the `signoff sim` runs of this revision listed in `doc/runs.rst` (section on the
+tile decision on the array's clock), and for the por and ladder rows, whose blocks did not
+change, from CI on commit 8dbb5fb. CI writes the same decks with the same seeds, so its
+figures are the same. Whole-ADC rows give the two
 seeded mismatch samples at each corner they name, and simulate the extracted tile. The
 tile row reads the extracted tile. Every other row simulates the block's schematic on
 nominal devices, so the dac rows do not yet carry the drawn tile's wire on the DAC line. Figures in bold miss their limit and are open in `signoff/pending` with
@@ -66,39 +67,39 @@ the reason.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ramp_codes | at least 16 codes | extracted tile | **15**, 16 | | |
+| ramp_codes | at least 16 codes | extracted tile | 16, 16 | | |
 | ramp_monotonic | no reversal | extracted tile | 0, 0 | | |
-| analog_power | at most 1.0 mW | extracted tile | 0.904, 0.904 | | |
+| analog_power | at most 1.0 mW | extracted tile | 0.618, 0.616 | | |
 | cal_done | 1 | extracted tile | 1, 1 | 1, 1 | 1, 1 |
-| centre_codes | 16 hits | extracted tile | **15, 13** | **12, 12** | **14**, 16 |
-| tile_decision | at most 2.0 ns | extracted tile | 1.20 to 1.30 | **no decision** | 0.92 to 0.96 |
-| tile_decision_ss_hot | at most 2.0 ns, ss at 125 C and 1.08 V | extracted tile | | **2.04 to 2.16** | |
-| clock_tree_power | at most 0.28 mW | extracted tile | **0.628, 0.628** | | |
-| capture_margin | at least 0 ns | extracted tile | 1.87, 1.83 | 0.29, 0.53 | 2.44, 2.44 |
-| analog_supply_wait | at least 2 uA | extracted tile | 70.7, 71.2 | 39.6, 39.7 | 163.8, 150.5 |
-| analog_supply_sweep | at least 50 uA | extracted tile | 2302, 2309 | 1984, 1980 | 2947, 2954 |
-| trip_mean | within 3 mV | extracted tile | **-7.8, -6.6** | **-3.3**, -2.8 | **-5.5, -5.1** |
-| trip_spread | at most 7.5 mV | extracted tile | **9.5, 8.4** | **13.8, 14.0** | **9.6**, 7.3 |
-| sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.7, 5.8 | 44.3, 45.6 | 1.95, 1.90 |
+| centre_codes | 16 hits | extracted tile | 16, 16 | **13, 14** | 16, 16 |
+| tile_decision | at most 2.0 ns | extracted tile | 0.93 to 1.02 | 1.74 to 1.76 | 0.73 to 0.80 |
+| tile_decision_ss_hot | at most 2.0 ns, ss at 125 C and 1.08 V | extracted tile | | 1.51 to 1.66 | |
+| clock_tree_power | at most 0.28 mW | extracted tile | **0.364, 0.363** | | |
+| capture_margin | at least 0 ns | extracted tile | 2.97, 2.41 | 1.67, 1.70 | 3.44, 3.40 |
+| analog_supply_wait | at least 2 uA | extracted tile | 70.7, 71.3 | 39.6, 39.7 | 163.6, 150.5 |
+| analog_supply_sweep | at least 50 uA | extracted tile | 2283, 2290 | 1968, 1974 | 2910, 2916 |
+| trip_mean | within 3 mV | extracted tile | +0.8, +1.6 | **+4.0, +4.0** | +0.8, +2.3 |
+| trip_spread | at most 7.5 mV | extracted tile | **10.7, 7.9** | **10.8, 9.2** | **10.3**, 7.4 |
+| sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.8, 6.0 | 27.6, 29.6 | 1.98, 1.98 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | schematic | 1, 1 | 1, 1 | 1, 1 |
 | por_startup_range | 1 release at both ramps, 1.08 and 1.32 V, -40 and 125 C | schematic | 1 each | 1 each | 1 each |
 | por_states | 1 release from each of 4 states | schematic | 1 each | 1 each | 1 each |
 | por_power_cycle | 2 releases | schematic | 2 | 2 | 2 |
 | por_brownout (reported) | 2 releases | schematic | 1 | 1 | 1 |
-| comparator_decision | at most 1.5 ns | schematic | 0.61 | 0.98 | 0.50 |
-| comparator_energy | at most 60 fJ at tt | schematic | 59.1 | | |
+| comparator_decision | at most 1.5 ns | schematic | 0.57 | 0.92 | 0.48 |
+| comparator_energy | at most 60 fJ at tt | schematic | 54.7 | | |
 | comparator_gated | at most 10 fJ at tt | schematic | 5.23 | | |
 | comparator_gated_state, comparator_powerup_state | 1 | schematic | 1, 1 | 1, 1 | 1, 1 |
-| comparator_solver_trip | at most 0.2 mV | schematic | 0.055 | 0.012 | 0.066 |
-| comparator_offset_sigma | at most 7.5 mV, 16 samples at 0.625 V common mode | schematic | 7.11 | 6.94 | 7.29 |
+| comparator_solver_trip | at most 0.2 mV | schematic | 0.074 | 0.012 | 0.047 |
+| comparator_offset_sigma | at most 7.5 mV, 16 samples at 0.625 V common mode | schematic | 7.06 | 7.02 | 7.04 |
 | ladder_thevenin | at most 1000 ohm | schematic | 623 | 674 | 571 |
-| dac_residual | at most 0.1 mV | schematic | **0.236** | **3.01** | **0.118** |
-| dac_residual_own_tap | at most 0.1 mV | schematic | **0.650** | **3.80** | **0.702** |
+| dac_residual | at most 0.1 mV | schematic | **0.224** | **2.82** | **0.118** |
+| dac_residual_own_tap | at most 0.1 mV | schematic | **0.628** | **3.57** | **0.701** |
 | select_oxide | at most 1.32 V | schematic | 1.223 | 1.113 | **1.344** |
-| aperture_spread | at most 10 ps | schematic | **113** | **182** | **31.9** |
-| pedestal_difference | within 0.2 mV | schematic | **-3.63** | **-14.3** | **-0.73** |
-| hold_lead | at least 100 ps | schematic | 627 | 938 | 454 |
-| hold_lag | at least 100 ps | schematic | 381 | 692 | 248 |
+| aperture_spread | at most 10 ps | schematic | **137** | **118** | **32.9** |
+| pedestal_difference | within 0.2 mV | schematic | **-2.09** | **-7.89** | **-0.70** |
+| hold_lead | at least 100 ps | schematic | 338 | 515 | 247 |
+| hold_lag | at least 100 ps | schematic | 293 | 482 | 205 |
 
 The offset bench holds the comparator's inputs at 0.625 V, the lowest threshold. The
 comparators that serve the higher thresholds, up to 0.975 V, have a larger offset sigma.
@@ -106,20 +107,17 @@ comparators that serve the higher thresholds, up to 0.975 V, have a larger offse
 The power-on reset's release no longer moves with temperature
 (see `doc/failures/por-threshold-at-crossed-corners.rst`). The tile bench loads the
 comparator clock with the drawn wire of the other 14 tiles, and the aperture bench loads
-the comparator clock and the bus with the wire of all 15, as in the macro. On that load the
-clock tree's last inverter edges the comparator clock so slowly at ss_cold that the tile
-reaches no decision within the clock's high phase (see
+the comparator clock and the bus with the wire of all 15, as in the macro. The tile decides
+within 2.0 ns at every corner on that load because the drawn comparator carries less wire
+on its outputs and on the clock and its latch devices are shorter (see
 `doc/failures/tile-decision-on-the-array-clock.rst`).
 
 The drawn tile's own configuration, `signoff/alnflash_tile.toml`, has no DRC error, an
-LVS match and 874 fF of wiring, and catches the planted layout fault. It ends SIGNOFF OPEN
-on the tile row at ss_cold, as above.
+LVS match and 795 fF of wiring, and catches the planted layout fault.
 
-All six adc runs calibrate. On the schematic tile with estimated wires (commit 6cae3f1)
-the code centres hit 16 and 16 at tt, 15 and 15 at ss_cold and 15 and 15 at ff_hot. The
-drawn tile puts far more wire on the bus, the comparator clock and each threshold tap, and
-couples the bus to the taps, so the recorded trips now fall below their taps by an amount
-that grows toward the top of the ladder, and fewer centres are hit (see
+All six adc runs calibrate. The code centres hit 16 and 16 at tt and ff_hot, and 13 and 14
+at ss_cold, where the first-cut input mux leaves the held bus 28 to 30 mV from the selected
+tap during the sweep and the recorded trips lie about 4 mV above their taps (see
 `doc/failures/tile-wire-in-the-whole-adc.rst`). `doc/crossed_corners.rst` gives the
 blocks at the crossed corners, `doc/runs.rst` the CPU time of every run, and
 `doc/design_review.rst` the review's findings with the run that covers each.
@@ -133,7 +131,7 @@ a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means 
 failed is on the list in `signoff/pending`.
 
 Run the whole ADC at typical and print its codes (this builds the netlists and the logic
-library first; the transistor run takes about 47 minutes of one core):
+library first; the transistor run takes about 43 minutes of one core):
 
 ```
 make adc
@@ -182,8 +180,7 @@ missing. `.ci/run` is what continuous integration runs, and it ends in `make tes
 `signoff/pending` lists every row and part that is not built or not met yet, with its
 reason, and CI prints it after every run. In short: the behavioural model and its rows,
 the logic's own benches and flow, the datasheet, the bootstrapped input legs, the DAC path's
-residual, a comparator clock distributed over the array so that the tile decides in time at
-ss_cold, a tile floorplan with less wire on the bus, the clock and the taps, the trips'
+residual, a tile floorplan with less wire on the bus and the taps, the trips'
 centring and spread in the whole ADC, and a whole-ADC run within the plan's 20 minutes of
 one core.
 
