@@ -314,10 +314,7 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
      - The adc bench's trip_spread_mv (row trip_spread, pending). The per-comparator
        difference against a characterisation alone waits for the model.
    * - Tile on the array's clock
-     - The tile bench put 150 fF on cclk, where the drawn tiles put 1.5 pF, so its decision
-       at ss_cold was read on a fast clock edge.
+     - Tile bench cclk load 150 fF against the array's 1.5 pF.
      - major
-     - Less drawn wire on the comparator's nodes and on cclk, shorter latch devices and a
-       resized cclk driver (note on the tile decision on the array's clock).
-     - The tile bench with the other tiles' cclk wire (rows tile_decision and
-       tile_decision_ss_hot).
+     - Less drawn wire on inner nodes and cclk, shorter latch, resized cclk driver.
+     - Tile bench on the array's cclk load (rows tile_decision, tile_decision_ss_hot).

@@ -400,6 +400,10 @@ with six to ten ngspice runs at once. Every ``signoff sim`` command is on
      - about 40
      - 2 to 3
 
+CI as CI runs it, a fresh clone of commit 9985a3f with an empty HOME on all eight cores,
+took 53 minutes of wall time and ended SIGNOFF OPEN on the macro and SIGNOFF PASS on the
+tile, with the same figures as the runs above.
+
 ``signoff sim signoff/alnflash.toml trip_shift -j 3 --corner tt,ss_cold,ff_hot --samples 0
 --at group=0 --at pair=0`` (the first half of ``make trip-shift``) on the same tree, three
 runs on two cores in about 28 minutes of wall time, gave these trips less their taps

@@ -113,7 +113,8 @@ on its outputs and on the clock and its latch devices are shorter (see
 `doc/failures/tile-decision-on-the-array-clock.rst`).
 
 The drawn tile's own configuration, `signoff/alnflash_tile.toml`, has no DRC error, an
-LVS match and 795 fF of wiring, and catches the planted layout fault.
+LVS match and 795 fF of wiring, catches the planted layout fault, and ends SIGNOFF PASS
+(CI on commit 9985a3f).
 
 All six adc runs calibrate. The code centres hit 16 and 16 at tt and ff_hot, and 13 and 14
 at ss_cold, where the first-cut input mux leaves the held bus 28 to 30 mV from the selected
