@@ -81,12 +81,8 @@ The extraction also adds 42 MOSFETs a tile (dummies and input devices split into
 2497 in the whole circuit against 1867, so each run took about 47 minutes instead of about
 23.
 
-With less wire on the comparator's nodes, an empty track either side of the clock (44 fF
-of ``cclk`` a tile), shorter latch devices and a resized cclk driver (see the note on the
-tile decision on the array's clock), the same command hits 16 and 16 centres at tt, 13 and
-14 at ss_cold and 16 and 16 at ff_hot. The clock tree draws 0.364 mW at tt, and the
-recorded trips' mean lies at +0.8 to +2.3 mV at tt and ff_hot and at +4.0 mV at ss_cold,
-where the held bus still lies 28 to 30 mV from the selected tap in the sweep.
+The comparator's own wire and the clock's share of it were cut later (see the note on the
+tile decision on the array's clock, which gives the whole-ADC figures that followed).
 
 The rest of the fix is in the tile's floorplan: the three comparators take ``bus`` and the
 tap from lanes at one edge across 87 um of the tile, and the wires of the tap and the bus
