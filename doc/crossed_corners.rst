@@ -120,8 +120,11 @@ energy row is stated at typical (54.7 fJ), and at 125 C and 1.08 V a decision co
 55.6 fJ. The offset sigma rises with temperature at the low supply and reaches 7.78 to
 7.86 mV on ff and fs transistors at 125 C and 1.08 V against 7.5 mV (7.04 mV at the
 locked ff_hot corner, 1.32 V). Sixteen samples fix a sigma only to about 18 %, but the rise
-is the same on every hot corner. A longer input pair would answer it, at the cost of a
-larger kick on the held bus. The case is open in signoff/pending. With the longer latch
+is the same on every hot corner. The latch's threshold
+mismatch counts 1.6 times as much there as at tt. A 2.4 by 0.35 um input pair met the row
+at every corner (6.32 to 6.98 mV) but moved the whole ADC's trips further above their taps
+at ss_cold, so it was not taken (see the note on the comparator offset at 125 C and 1.08
+V). The case is open in signoff/pending. With the longer latch
 devices the same benches read 6.95 to 7.93 mV and decided in 0.57 to 0.98 ns at these
 corners.
 
@@ -177,11 +180,9 @@ threshold), and the ladder's from the first run.
 Input path
 ----------
 
-The aperture bench runs the first-cut input mux, which the core still uses. These runs
-(commit 4735a28) loaded the bus and the comparator clock with estimates and were not
-repeated since. The bench now carries the drawn tiles' wire on both, and with the present
-tile and cclk driver the locked corners read a spread of 32.9 to 137 ps and a pedestal
-difference of -0.70 to -7.89 mV.
+The aperture bench runs the first-cut input mux, which the core still uses, with the drawn
+tiles' wire on the bus and on the comparator clock and the present cclk driver, from
+``signoff sim crossed/alnflash_crossed.toml aperture --corner ...`` on commit ece07f1.
 
 .. list-table:: aperture bench
    :header-rows: 1
@@ -192,56 +193,61 @@ difference of -0.70 to -7.89 mV.
      - Hold lead (ps)
      - Hold lag (ps)
    * - ss_fastrc_cold
-     - **686**
-     - **-4.42**
-     - 353
-     - 411
+     - **135**
+     - **-7.49**
+     - 515
+     - 482
    * - ss_fastrc_hot
-     - **293**
-     - **-3.90**
-     - 367
-     - 406
+     - **290**
+     - **-6.61**
+     - 538
+     - 469
    * - ff_slowrc_cold
-     - **213**
-     - **-2.91**
-     - 227
-     - 260
+     - **314**
+     - **-1.39**
+     - 325
+     - 298
    * - ff_slowrc_hot
-     - **93**
-     - **-2.47**
-     - 234
-     - 257
+     - **129**
+     - **-1.09**
+     - 335
+     - 289
    * - ff_fastrc_hot_low
-     - **90**
-     - **-2.78**
-     - 234
-     - 257
+     - **128**
+     - **-1.05**
+     - 334
+     - 289
    * - sf_cold
-     - **441**
-     - **-3.51**
-     - 275
-     - 324
+     - **354**
+     - **-2.40**
+     - 385
+     - 375
    * - sf_hot
-     - **161**
-     - **-2.95**
-     - 281
-     - 317
+     - **240**
+     - **-1.88**
+     - 395
+     - 356
    * - fs_cold
-     - **406**
-     - **-3.78**
-     - 295
-     - 332
+     - **392**
+     - **-4.95**
+     - 439
+     - 385
    * - fs_hot
-     - **142**
-     - **-3.31**
-     - 306
-     - 329
+     - **180**
+     - **-3.13**
+     - 457
+     - 376
 
 The first-cut mux misses the aperture and pedestal rows at every crossed corner, as it does
-at the locked ones (101 to 653 ps and -2.2 to -4.0 mV there), and is worst at slow and cold
-transistors, where its transmission gates' resistance changes most with level. The hold
-edges keep more than 100 ps everywhere. The bootstrapped legs that the plan asks for are
-open in signoff/pending with their three recorded tries.
+at the locked ones (32.9 to 137 ps and -0.70 to -7.89 mV there). The spread is widest in the
+cold at the kit's sf and fs corners and on fast transistors with slow passives (314 to 392
+ps), where the resistance of one kind of the transmission gates' devices changes most with
+level; the pedestal difference is largest on slow transistors (-6.61 and -7.49 mV), where the bus
+no longer settles within the track phase. The hold edges keep more than 100 ps everywhere.
+The bootstrapped legs that the plan asks for are open in signoff/pending with their three
+recorded tries. Against the first runs with estimated loads (commit 4735a28: 90 to 686 ps,
+-2.47 to -4.42 mV) the spread at ss_fastrc_cold fell from 686 to 135 ps, while the
+pedestal difference on slow transistors grew.
 
 Drawn tile
 ----------
@@ -283,9 +289,10 @@ DAC path and select drivers
 ---------------------------
 
 The dac bench with one firing a step, against 0.1 mV for both residuals and 1.32 V for the
-largest oxide voltage of a boosted device, from commit 4735a28, before the present cclk
-driver (at the locked corners the residuals moved by less than 0.25 mV with it). The line's level above VDD is the selected
-lines' lowest and highest at the read, and the rise is from the input to VDD plus 0.3 V.
+largest oxide voltage of a boosted device, with the present cclk driver, from ``signoff sim
+crossed/alnflash_crossed.toml dac --corner ...`` on commit ece07f1. The line's level above
+VDD is the selected lines' lowest and highest at the read, and the rise is from the input
+to VDD plus 0.3 V.
 
 .. list-table:: dac bench
    :header-rows: 1
@@ -298,84 +305,83 @@ lines' lowest and highest at the read, and the rise is from the input to VDD plu
      - Rise (ns)
      - Oxide (V)
    * - ss_fastrc_cold
-     - **2.88**
-     - **3.72**
-     - 0.377
+     - **2.73**
+     - **3.55**
+     - 0.417
      - 0.314 to 0.326
      - 1.3
      - 1.11
    * - ss_fastrc_hot
-     - **0.312**
-     - **0.819**
-     - 0.39
+     - **0.363**
+     - **0.714**
+     - 0.422
      - 0.373 to 0.406
      - 1.23
      - 1.10
    * - ff_slowrc_cold
-     - **0.350**
-     - **0.828**
-     - 0.373
+     - **0.334**
+     - **0.799**
+     - 0.362
      - 0.387 to 0.397
      - 0.774
      - 1.10
    * - ff_slowrc_hot
-     - **0.143**
-     - **0.768**
-     - 0.291
+     - **0.136**
+     - **0.751**
+     - 0.281
      - 0.44 to 0.464
      - 0.764
      - 1.10
    * - ff_fastrc_hot_low
-     - **0.123**
-     - **0.577**
-     - 0.247
-     - 0.416 to 0.445
+     - **0.124**
+     - **0.563**
+     - 0.238
+     - 0.417 to 0.445
      - 0.757
      - 1.10
    * - sf_cold
-     - **0.875**
-     - **1.42**
-     - 0.218
+     - **0.794**
+     - **1.31**
+     - 0.19
      - 0.335 to 0.348
      - 1.03
      - 1.11
    * - sf_hot
-     - **0.400**
-     - **0.831**
-     - 0.163
+     - **0.419**
+     - **0.768**
+     - 0.139
      - 0.395 to 0.421
      - 0.979
      - 1.10
    * - fs_cold
-     - **0.961**
-     - **1.21**
-     - 0.200
+     - **0.905**
+     - **1.15**
+     - 0.214
      - 0.371 to 0.384
      - 0.972
      - 1.14
    * - fs_hot
-     - **0.265**
-     - **0.668**
-     - 0.180
+     - **0.288**
+     - **0.641**
+     - 0.188
      - 0.429 to 0.457
      - 0.943
      - 1.10
 
 Both residuals miss at every crossed corner, as at the locked corners, and are worst with
-slow transistors and fast passives in the cold (2.88 and 3.72 mV), where the pass devices
+slow transistors and fast passives in the cold (2.73 and 3.55 mV), where the pass devices
 are weakest. The select drivers lift their lines 0.31 to 0.46 V above VDD and keep every
 boosted device within 1.14 V, since every crossed corner is at 1.08 V. The line rises
 within 1 ns except with slow transistors (1.23 and 1.30 ns) and at sf_cold (1.03 ns). The
-rows are open in signoff/pending.
+figures moved by less than 0.17 mV against the first runs (commit 4735a28), before the
+present cclk driver. The rows are open in signoff/pending.
 
 Summary
 -------
 
-At the crossed corners these fail: the comparator's offset sigma reaches 7.52 to 7.93 mV
-at 125 C and 1.08 V against 7.5 mV; the drawn tile decided in up to 2.03 ns at
-ss_fastrc_cold against 2.0 ns with an estimated clock load, and misses at the locked
-ss_cold corner once the array's clock load is in its bench; and the first-cut input mux
-and the DAC path miss their rows everywhere, as at the locked corners. The power-on reset,
-the comparator's decision and states, the ladder, the hold edges and the select drivers'
-oxide voltages hold at every crossed corner. Each case is listed in signoff/pending.
-
+At the crossed corners these fail: the comparator's offset sigma reaches 7.78 to 7.86 mV
+on ff and fs transistors at 125 C and 1.08 V against 7.5 mV, and the first-cut input mux
+and the DAC path miss their rows everywhere, as at the locked corners. The drawn tile on
+the array's clock, the power-on reset, the comparator's decision and states, the ladder,
+the hold edges and the select drivers' oxide voltages hold at every crossed corner. Each
+case is listed in signoff/pending.

@@ -468,12 +468,28 @@ at once. Each shared the machine with two CI runs. The results are in
      - 5
      - 7
      - under 1
+   * - aperture, ece07f1
+     - 9
+     - 3
+     - about 8
+   * - dac, ece07f1
+     - 9
+     - 2
+     - about 24
 
 The present power-on reset detector was run with ``signoff sim signoff/alnflash.toml por
 --schematic -j 7`` (38 runs, 10 s of wall time, 56 s of CPU, row por_startup_range
 included) and on the locked and crossed corners with ``--at vdd=1.5 --at tramp=1m --at
 temp=-40,27,125`` for the release supplies in the note on the power-on reset threshold,
 each command within a minute of wall time.
+
+The 2.4 by 0.35 um input pair (not taken, see the note on the comparator offset at 125 C
+and 1.08 V) ran in a worktree: offset with 16 samples at 12 corners (``-j 5``, about 4
+minutes), comparator at 12 corners, trip_shift at tt and ss_cold on the schematic tile
+beside the present one (about 27 minutes of one core each), the tile's own configuration
+with the drawn pair, the tile bench at the nine crossed corners, and ``adc_full --corner
+tt,ss_cold,ff_hot --samples 2 -j 6``, about 75 minutes of one core a run. About 230 hand
+copies of the offset and comparator decks gave the device weights of that note.
 
 Second revision
 ---------------
