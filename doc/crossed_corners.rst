@@ -120,13 +120,12 @@ energy row is stated at typical (54.7 fJ), and at 125 C and 1.08 V a decision co
 55.6 fJ. The offset sigma rises with temperature at the low supply and reaches 7.78 to
 7.86 mV on ff and fs transistors at 125 C and 1.08 V against 7.5 mV (7.04 mV at the
 locked ff_hot corner, 1.32 V). Sixteen samples fix a sigma only to about 18 %, but the rise
-is the same on every hot corner. The latch's threshold
-mismatch counts 1.6 times as much there as at tt. A 2.4 by 0.35 um input pair met the row
-at every corner (6.32 to 6.98 mV) but moved the whole ADC's trips further above their taps
-at ss_cold, so it was not taken (see the note on the comparator offset at 125 C and 1.08
-V). The case is open in signoff/pending. With the longer latch
-devices the same benches read 6.95 to 7.93 mV and decided in 0.57 to 0.98 ns at these
-corners.
+is the same on every hot corner. There the latch's threshold mismatch counts 1.6 times as
+much as at tt. A 2.4 by 0.35 um input pair met the row at every corner (6.32 to 6.98 mV)
+but moved the whole ADC's trips further above their taps at ss_cold, so it was not taken
+(see the note on the comparator offset at 125 C and 1.08 V). The case is open in
+signoff/pending. With the longer latch devices the same benches read 6.95 to 7.93 mV and
+decided in 0.57 to 0.98 ns at these corners.
 
 Power-on reset and ladder
 -------------------------

@@ -3,7 +3,7 @@ Comparator offset at 125 C and 1.08 V
 
 At the crossed corners the comparator's offset sigma, over the offset bench's 16 seeded
 samples, read 7.85 mV at ff_slowrc_hot, 7.86 mV at ff_fastrc_hot_low and 7.78 mV at fs_hot
-against 7.5 mV, while the locked corners read 7.02 to 7.06 mV. The input pair was 1.4 by
+against 7.5 mV, while the locked corners read 7.02 to 7.06 mV. The input pair is 1.4 by
 0.5 um, the cross-coupled NMOS 1.0 by 0.3 um and the cross-coupled PMOS 0.4 by 0.2 um.
 
 Cause
