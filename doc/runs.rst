@@ -488,7 +488,11 @@ and 1.08 V) ran in a worktree: offset with 16 samples at 12 corners (``-j 5``, a
 minutes), comparator at 12 corners, trip_shift at tt and ss_cold on the schematic tile
 beside the present one (about 27 minutes of one core each), the tile's own configuration
 with the drawn pair, the tile bench at the nine crossed corners, and ``adc_full --corner
-tt,ss_cold,ff_hot --samples 2 -j 6``, about 75 minutes of one core a run. About 230 hand
+tt,ss_cold,ff_hot --samples 2 -j 6``, about 75 minutes of one core a run. CI on 5a2348d
+(fresh clone, ../shared beside it, empty HOME, eight cores) ran later that day in 83
+minutes, exit 0, SIGNOFF OPEN on the macro and SIGNOFF PASS on the tile, with the same
+figures as CI on 9985a3f. Its six adc runs took 71 to 73 minutes each against 42 to 44 on
+earlier days for the same design, so the machine ran slower that day. About 230 hand
 copies of the offset and comparator decks gave the device weights of that note.
 
 Second revision

@@ -156,7 +156,9 @@ samples 1 and 2) read:
      - 10.8, 9.2 against 8.2, 9.6
      - 10.3, 7.4 against 6.8, 8.9
 
-The larger kick moves the recorded trips further above their taps at ss_cold, and each
-whole-ADC run took about 75 minutes of one core against 42 to 44. So the pair stays at 1.4
-by 0.5 um, and the offset at 125 C and 1.08 V on ff and fs transistors stays listed in
+The larger kick moves the recorded trips further above their taps at ss_cold. Each of its
+whole-ADC runs took about 75 minutes of one core. CI on commit 5a2348d, later the same day
+on the same machine, took 71 to 73 minutes for each run of the present pair, which had
+taken 42 to 44 minutes on earlier days, so the run time does not tell the two apart. The
+trip mean at ss_cold decides it. The pair stays at 1.4 by 0.5 um, and the offset at 125 C and 1.08 V on ff and fs transistors stays listed in
 signoff/pending. A larger pair needs the kick taken off the held bus first.
