@@ -27,7 +27,7 @@ $(BUILD)/netlist/%.spice: design/$$*/$$*.sch xschemrc
 # draw the comparator tile in Magic, then mark its rppd bodies with EXTBlock for the kit's LVS
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-layout: $(BUILD)/layout/tile.gds
+layout: $(BUILD)/layout/tile.gds $(BUILD)/layout/tile.spice
 
 $(BUILD)/layout/tile.gds: layout/tile.tcl layout/add_extblock.py
 	@mkdir -p $(BUILD)/layout
@@ -36,6 +36,14 @@ $(BUILD)/layout/tile.gds: layout/tile.tcl layout/add_extblock.py
 	@grep '^tile:' $(BUILD)/layout/tile.log
 	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/tile.log"; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
+
+# the drawn tile's extraction for the whole-ADC decks, with its fingers merged
+# signoff extract runs Magic and the match on the tile's own configuration and names the
+# nets as the schematic does; merge_fingers.py writes each multi-finger device once.
+$(BUILD)/layout/tile.spice: $(BUILD)/layout/tile.gds layout/merge_fingers.py
+	signoff extract signoff/alnflash_tile.toml tile > $(BUILD)/layout/extract.log 2>&1 \
+	  || { cat $(BUILD)/layout/extract.log; exit 1; }
+	python3 layout/merge_fingers.py $(BUILD)/extracted/tile.spice $@
 
 # install the Python packages the scripts and tests import
 deps:

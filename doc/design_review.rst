@@ -275,7 +275,8 @@ draws and from the aperture bench. DR29 to DR33 come from a reading of the third
        runs of 20.8 to 23.9 minutes against 20 (open in ``signoff/pending`` as
        adc_run_budget). With the drawn tile's extraction a run takes about 47 minutes
        (2497 MOSFETs, commit eb8d84d, and 2767 with the comparator's output drivers,
-       commit f13b03c).
+       commit f13b03c). Merging the extraction's fingers (2137 MOSFETs) takes 19 % off a
+       450 ns slice; a whole run took about 60 minutes on a slow day with the machine full.
    * - DR28
      - The first-cut input path's delay spread costs 7.7 dB at ss_cold.
      - major

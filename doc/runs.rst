@@ -17,6 +17,65 @@ cycles and steps 6 to 74), the assignment and flush, and 52 cycles of conversion
 circuit holds 1867 MOSFETs: 1125 in the 45 comparators (25 each), 225 in the select drivers
 (9 each), 258 in the logic's boundary cells and 210 in the tap switches.
 
+Merged fingers
+~~~~~~~~~~~~~~
+
+``signoff sim signoff/alnflash.toml adc_full --corner tt,ss_cold,ff_hot --samples 2 -j 6``
+on the tile netlist of ``layout/merge_fingers.py`` (2137 MOSFETs against 2767), six runs at
+once with two to four more ngspice runs on the machine: 60.6 minutes of wall time, each run
+about 60 minutes of one core. Beside them, ``--corner tt --samples 2`` on Magic's netlist
+(the tree before the merge, in a worktree) had used 70.7 minutes of one core and not ended
+when this was written. Both decks for tt sample 1 cut at 450 ns (the supply ramp, the reset,
+the wait and about 50 sweep cycles) and run side by side by hand: 904 s with the fingers
+merged, 1113 s on Magic's netlist, 19 % less.
+
+The tile bench at tt gives the same decision times to five digits on either netlist, and the
+aperture, dac and tile benches at tt, ss_cold and ff_hot give the figures of the README's
+results table. The mismatch draws follow the netlist's devices, so samples 1 and 2 are new
+draws of the same circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp codes, reversals
+     - 16, 15; 0, 0 (sample 2 reads 11 11 11 13)
+     - 14, 14; 1, 1
+     - 16, 15; 0, 0
+   * - centre hits
+     - 16, 16
+     - 13, 14
+     - 16, 16
+   * - trip mean less tap, mV
+     - +2.8, +1.5
+     - +6.9, +4.4
+     - +3.5, +3.0
+   * - trip spread less quantisation, mV
+     - 5.6, 9.1
+     - 7.4, 12.0
+     - 6.4, 10.4
+   * - bus less selected tap in the sweep, mV
+     - 6.1, 5.8
+     - 27.8, 28.5
+     - 2.01, 1.99
+   * - capture margin, ns
+     - 3.13, 2.94
+     - 1.83, 1.56
+     - 3.45, 3.46
+   * - analog power, clock tree's share, mW
+     - 0.618, 0.620; 0.364, 0.364
+     -
+     -
+
+On the draws before the merge (CI on 9985a3f and 5a2348d) the same circuit gave ramp 16 and
+16 codes at tt, centre hits 16, 16 | 13, 14 | 16, 16, trip means +0.8, +1.6 | +4.0, +4.0 |
++0.8, +2.3 mV and spreads 10.7, 7.9 | 10.8, 9.2 | 10.3, 7.4 mV. Two draws a corner move the
+trip mean by up to 3 mV and the spread by up to 5 mV, so the rows that sit near their limits
+(ramp codes and trip mean at tt and ff_hot) change side with the draw.
+
 Solver settings on a 650 ns slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -48,3 +48,33 @@ is now a smooth step of the same 80 ps (10 to 90 %) written as a function of tim
 no breakpoints. On the 650 ns slice at ss_cold it saves 12 points a cycle and 8 % of the CPU
 time (run table, clock source and step cap). A larger cap would save more, but it is the
 cap that keeps the runs from stopping, so it stays.
+
+The extraction's fingers, and CI stopped at the bench's limit
+-------------------------------------------------------------
+
+With the drawn tile's extraction in all 15 places a run took 42 to 44 minutes of one core on
+most days and 71 to 73 in CI on a slower day (commit 5a2348d). CI on commit c9df731, the
+same circuit, ended SIGNOFF FAIL after 86 minutes: the adc bench's limit is 80 minutes a
+run, and a run that is stopped at its limit fails.
+
+Magic writes each finger of a multi-finger transistor as a device of its own and keeps the
+dummies: 145 transistors a tile against the schematic's 103, so 630 of the whole ADC's 2767
+are fingers and dummies, each evaluated at every Newton iteration. The whole-ADC decks now
+take the tile from ``layout/merge_fingers.py`` (``make layout``): fingers that share gate,
+bulk, width and length and join the same two nets are one device with the kit's
+multiplier ``m`` and the fingers' mean drain and source geometry, and the six dummies with
+all four terminals on VSSA are left out, as the LVS match leaves them out. Every wire
+capacitor is kept (795 fF a tile). A first form, one device of the summed width with ``ng``
+fingers, gave 4 % less gate and 11 % less drain capacitance on a 2 by 0.7/0.5 um pair in
+the kit's PSP103, so it was not kept; with ``m`` the pair's currents and capacitances equal
+the two fingers' to ten digits, and the tile bench at tt gives the same decision times to
+five digits on either netlist. The tile's own configuration still signs off Magic's
+netlist as it is.
+
+Measured side by side on the same deck cut at 450 ns, the merged netlist took 904 s of one
+core against 1113 s, 19 % less; a whole run took about 60 minutes on a slow day with the
+machine full (run table, merged fingers), still three times the plan's 20. The mismatch
+draws follow the devices, so the whole-ADC samples are new draws of the same circuit, and the
+rows near their limits moved with them (run table). The adc bench's limit, now 180 minutes,
+only guards against a hung run; the run's length is set by count (its stop time and step
+cap), and its time stays open as adc_run_budget.

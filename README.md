@@ -13,7 +13,8 @@ Flynn, "A Digital 6-bit ADC in 0.25-um CMOS" (Sections III and V).
 Every analog block is transistors on the kit's sg13_lv devices, and the calibration engine
 and encoder run in ngspice through d_cosim. The comparator tile (three comparators, their
 ladder segment and tap-switch slice) is drawn by a Magic script, and the whole-ADC runs
-simulate its extraction in all 15 places. The other blocks are simulated from their
+simulate its extraction in all 15 places, with each multi-finger device written once with
+the kit's multiplier and the shorted dummies left out (layout/merge_fingers.py). The other blocks are simulated from their
 schematics. The behavioural model, the logic's own benches and flow, and the datasheet
 come next (see [What is open](#what-is-open)).
 
@@ -56,31 +57,35 @@ have ended before it sweeps. A RECAL pulse starts a new calibration.
 ## Results
 
 The table gives each row of the specification and of the project's configuration that has a
-bench, from the `signoff sim` runs of this revision listed in `doc/runs.rst` (section on the
-tile decision on the array's clock), and for the por and ladder rows, whose blocks did not
+bench, from the `signoff sim` runs of this revision listed in `doc/runs.rst` (the whole-ADC
+rows from the section on the merged fingers, the block rows from the section on the tile
+decision on the array's clock), and for the por and ladder rows, whose blocks did not
 change, from CI on commit 8dbb5fb. CI writes the same decks with the same seeds, so its
 figures are the same. Whole-ADC rows give the two
-seeded mismatch samples at each corner they name, and simulate the extracted tile. The
+seeded mismatch samples at each corner they name, and simulate the extracted tile with its
+fingers merged. The draws follow the netlist's devices, so merging the fingers drew new
+samples of the same circuit: on the draws before it the ramp gave 16 and 16 codes, the trip
+mean read +0.8 and +2.3 mV at ff_hot and the trip spread 10.7 and 7.9 mV at tt. The
 tile row reads the extracted tile. Every other row simulates the block's schematic on
 nominal devices, so the dac rows do not yet carry the drawn tile's wire on the DAC line. Figures in bold miss their limit and are open in `signoff/pending` with
 the reason.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ramp_codes | at least 16 codes | extracted tile | 16, 16 | | |
+| ramp_codes | at least 16 codes | extracted tile | **16, 15** | | |
 | ramp_monotonic | no reversal | extracted tile | 0, 0 | | |
-| analog_power | at most 1.0 mW | extracted tile | 0.618, 0.616 | | |
+| analog_power | at most 1.0 mW | extracted tile | 0.618, 0.620 | | |
 | cal_done | 1 | extracted tile | 1, 1 | 1, 1 | 1, 1 |
 | centre_codes | 16 hits | extracted tile | 16, 16 | **13, 14** | 16, 16 |
 | tile_decision | at most 2.0 ns | extracted tile | 0.93 to 1.02 | 1.74 to 1.76 | 0.73 to 0.80 |
 | tile_decision_ss_hot | at most 2.0 ns, ss at 125 C and 1.08 V | extracted tile | | 1.51 to 1.66 | |
-| clock_tree_power | at most 0.28 mW | extracted tile | **0.364, 0.363** | | |
-| capture_margin | at least 0 ns | extracted tile | 2.97, 2.41 | 1.67, 1.70 | 3.44, 3.40 |
-| analog_supply_wait | at least 2 uA | extracted tile | 70.7, 71.3 | 39.6, 39.7 | 163.6, 150.5 |
-| analog_supply_sweep | at least 50 uA | extracted tile | 2283, 2290 | 1968, 1974 | 2910, 2916 |
-| trip_mean | within 3 mV | extracted tile | +0.8, +1.6 | **+4.0, +4.0** | +0.8, +2.3 |
-| trip_spread | at most 7.5 mV | extracted tile | **10.7, 7.9** | **10.8, 9.2** | **10.3**, 7.4 |
-| sweep_bus_error (reported) | 0.1 mV | extracted tile | 5.8, 6.0 | 27.6, 29.6 | 1.98, 1.98 |
+| clock_tree_power | at most 0.28 mW | extracted tile | **0.364, 0.364** | | |
+| capture_margin | at least 0 ns | extracted tile | 3.13, 2.94 | 1.83, 1.56 | 3.45, 3.46 |
+| analog_supply_wait | at least 2 uA | extracted tile | 70.9, 68.1 | 39.6, 38.7 | 149.5, 148.8 |
+| analog_supply_sweep | at least 50 uA | extracted tile | 2285, 2287 | 1971, 1974 | 2905, 2907 |
+| trip_mean | within 3 mV | extracted tile | +2.8, +1.5 | **+6.9, +4.4** | **+3.5**, +3.0 |
+| trip_spread | at most 7.5 mV | extracted tile | 5.6, **9.1** | 7.4, **12.0** | 6.4, **10.4** |
+| sweep_bus_error (reported) | 0.1 mV | extracted tile | 6.1, 5.8 | 27.8, 28.5 | 2.01, 1.99 |
 | por_startup | 1 release at 100 ns and 1 ms ramps | schematic | 1, 1 | 1, 1 | 1, 1 |
 | por_startup_range | 1 release at both ramps, 1.08 and 1.32 V, -40 and 125 C | schematic | 1 each | 1 each | 1 each |
 | por_states | 1 release from each of 4 states | schematic | 1 each | 1 each | 1 each |
