@@ -137,7 +137,7 @@ a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means 
 failed is on the list in `signoff/pending`.
 
 Run the whole ADC at typical and print its codes (this builds the netlists and the logic
-library first; the transistor run takes about 43 minutes of one core):
+library first; a transistor run took about 60 minutes of one core with the machine full):
 
 ```
 make adc
