@@ -256,6 +256,23 @@ mW, the clock tree's share 0.206 mW. The recorded trips less their taps average 
 CI on two CPUs
 ~~~~~~~~~~~~~~
 
+Commit 7e2436e (the tile's fingers merged, the adc bench's limit at 180 minutes), fresh
+clones with the shared folder beside them, CI=true and an empty HOME, both started at 19:04:
+
+- ``taskset -c 2-7 bash .ci/run``: 5180 s (86 minutes), exit 0, SIGNOFF OPEN on the macro
+  with every failing item on the pending list, SIGNOFF PASS on the tile's configuration. The
+  spec checks took 4715 s, the six adc runs about 70 minutes each, all at once, with the
+  two-CPU run on the other two cores. Its figures equal the hand runs of the merged fingers
+  above.
+- ``taskset -c 0,1 bash .ci/run``: the first round of adc runs (tt) took 69 minutes and the
+  second (ss_cold) had run 17 minutes at 20:35; at that rate the run ends after about 230
+  minutes, well over the plan's 110 (adc_run_budget). Its last line was not on record when
+  this was written.
+
+CI on commit c9df731 in the project's own CI ended SIGNOFF FAIL after 86 minutes: an adc run
+reached the bench's former limit of 80 minutes and was stopped.
+
+
 ``taskset -c 2-7 bash .ci/run`` with CI=true and an empty HOME, in a fresh clone of commit
 8dbb5fb (the present power-on reset, and the tile and aperture benches on the array's
 clock load): 59.4 minutes of wall time, exit 0, SIGNOFF OPEN on both configurations with
