@@ -264,10 +264,11 @@ clones with the shared folder beside them, CI=true and an empty HOME, both start
   spec checks took 4715 s, the six adc runs about 70 minutes each, all at once, with the
   two-CPU run on the other two cores. Its figures equal the hand runs of the merged fingers
   above.
-- ``taskset -c 0,1 bash .ci/run``: the first round of adc runs (tt) took 69 minutes and the
-  second (ss_cold) had run 17 minutes at 20:35; at that rate the run ends after about 230
-  minutes, well over the plan's 110 (adc_run_budget). Its last line was not on record when
-  this was written.
+- ``taskset -c 0,1 bash .ci/run``: the first round of adc runs (tt) took 69 minutes, with
+  the six-CPU run beside it, and the second (ss_cold) 64 minutes with the other cores idle;
+  the third (ff_hot) started at 21:21. At that rate the run ends after about 220 minutes,
+  twice the plan's 110 (adc_run_budget). Its last line was not on record when this was
+  written.
 
 CI on commit c9df731 in the project's own CI ended SIGNOFF FAIL after 86 minutes: an adc run
 reached the bench's former limit of 80 minutes and was stopped.
