@@ -4,8 +4,8 @@
 Usage: merge_fingers.py EXTRACTED.spice OUT.spice
 
 Magic writes every finger of a multi-finger transistor as a device of its own and keeps
-the matching dummies, whose four terminals sit on one rail. In the whole ADC that is 47
-of the tile's 150 transistors, each evaluated at every Newton iteration of a run that is
+the matching dummies, whose four terminals sit on one rail. That is 42 of the tile's 145
+transistors, each evaluated at every Newton iteration of a run that is
 almost all PSP evaluation (Run table, Whole ADC).
 
 - Fingers that share gate, bulk, model, width and length and join the same two nets are
@@ -59,6 +59,7 @@ def merge(lines):
     subckt = None
     for line in lines:
         fields = line.split()
+        device = parse_device(fields) if fields and fields[0][0] in "Xx" else None
         if not fields or line.startswith("*"):
             (footer if subckt == "done" else header).append(line)
         elif fields[0].lower() == ".subckt":
@@ -69,8 +70,8 @@ def merge(lines):
             footer.append(line)
         elif subckt != "open":
             raise ValueError(f"line outside the subcircuit: {line.strip()}")
-        elif fields[0][0] in "Xx" and parse_device(fields):
-            devices.append(parse_device(fields))
+        elif device:
+            devices.append(device)
         elif fields[0][0] in "Cc" and len(fields) == 4:
             caps.append((fields[1], fields[2], value(fields[3])))
         elif fields[0][0] in "XxRr":
@@ -97,7 +98,7 @@ def merge(lines):
         name, d, g, s, b, model, params = members[0]
         count = len(members)
         geometry = dict.fromkeys(GEOMETRY, 0.0)
-        for _, md, _, ms, _, _, mp in members:
+        for _, md, _, _, _, _, mp in members:
             same = md == d
             geometry["ad"] += value(mp["ad" if same else "as"])
             geometry["as"] += value(mp["as" if same else "ad"])
@@ -109,9 +110,9 @@ def merge(lines):
                              f"ad={mean['ad']} pd={mean['pd']} as={mean['as']} ps={mean['ps']}"]
                             + rest + ([f"m={count}"] if count > 1 else [])) + "\n")
 
-    summed = collections.OrderedDict()
+    summed = collections.defaultdict(float)
     for a, b, c in caps:
-        summed[tuple(sorted((a, b)))] = summed.get(tuple(sorted((a, b))), 0.0) + c
+        summed[tuple(sorted((a, b)))] += c
     for index, ((a, b), c) in enumerate(summed.items()):
         out.append(f"C{index} {a} {b} {fmt(c)}\n")
 
